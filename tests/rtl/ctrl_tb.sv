@@ -1,0 +1,171 @@
+`timescale 1ps/1ps
+// Calibration and composing against a behavioural array: each calibration case sets the
+// shortest code at which sixteen open rows read 16 and checks the code, flags and clocks.
+module ctrl_tb;
+
+    localparam int HALF = 3125;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        pre = 1'b0;
+    logic [15:0] therm;
+    logic [15:0] host_x = '0;
+    logic [15:0] host_wwl = '0;
+    logic [3:0]  host_wd = '0;
+    logic        host_we = 1'b0;
+    logic        start = 1'b0;
+    logic [15:0] x, wwl;
+    logic [3:0]  wd, trim;
+    logic        we, cal_done, cal_fail;
+    logic [11:0] dot;
+    logic        valid;
+
+    int shortest;
+    int checks = 0;
+    int failures = 0;
+    int half_clock = 15;
+    int clocks_since_release;
+    logic [3:0] weight [16];
+
+    abecol_ctrl dut (.*);
+    abecol_compose composer (.clk, .rst_n, .pre, .therm, .start, .dot, .valid);
+
+    // sensor timing controller: pre in half-clocks 0 and 1 of every sixteen
+    always #HALF clk = ~clk;
+    always @(posedge clk or negedge clk) begin
+        half_clock = (half_clock + 1) % 16;
+        pre <= (half_clock == 0 || half_clock == 1);
+    end
+
+    always @(posedge clk) if (rst_n && !cal_done) clocks_since_release++;
+
+    // behavioural array: writes on wwl, one column at a time on the converter
+    for (genvar row = 0; row < 16; row++) begin : rows
+        always @(posedge wwl[row]) if (we) weight[row] = wd;
+    end
+
+    int column;
+    always_comb begin
+        if (half_clock >= 4 && half_clock <= 6)       column = 0;
+        else if (half_clock >= 7 && half_clock <= 9)  column = 1;
+        else if (half_clock >= 10 && half_clock <= 12) column = 2;
+        else                                           column = 3;
+    end
+
+    logic [4:0] count;
+    always_comb begin
+        count = '0;
+        for (int row = 0; row < 16; row++)
+            count += 5'(x[row] & weight[row][column]);
+        if (count == 16 && trim < shortest)
+            count = 5'd15;
+        therm = (count == 0) ? 16'h0 : 16'hffff >> (16 - count);
+    end
+
+    task automatic check(input string what, input logic ok);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s", what);
+        end
+    endtask
+
+    function automatic logic known(input logic [55:0] bits);
+        return (^bits) !== 1'bx;
+    endfunction
+
+    task automatic release_reset();
+        rst_n = 1'b0;
+        clocks_since_release = 0;
+        for (int row = 0; row < 16; row++) weight[row] = 4'h0;
+        wait (half_clock == 15);
+        #(HALF / 2);
+        check("outputs known in reset", known({x, wwl, wd, we, trim, cal_done, cal_fail, dot, valid}));
+        rst_n = 1'b1;
+    endtask
+
+    task automatic calibrate(input int threshold, input int code, input logic fail);
+        shortest = threshold;
+        release_reset();
+        repeat (80) @(posedge clk);
+        check($sformatf("done (threshold %0d)", threshold), cal_done === 1'b1);
+        check($sformatf("fail flag %0b (threshold %0d)", fail, threshold), cal_fail === fail);
+        if (!fail)
+            check($sformatf("code %0d, got %0d (threshold %0d)", code, trim, threshold), trim == code);
+        check($sformatf("%0d clocks within 64 (threshold %0d)", clocks_since_release, threshold),
+              clocks_since_release <= 64);
+        $display("threshold %0d: trim %0d fail %0b after %0d clocks", threshold, trim, cal_fail,
+                 clocks_since_release);
+    endtask
+
+    // weights through the host port, one row every two clocks
+    task automatic write_row(input int row, input logic [3:0] value);
+        @(negedge clk);
+        host_wd = value;
+        host_we = 1'b1;
+        @(posedge clk);
+        host_wwl = 16'h1 << row;
+        @(posedge clk);
+        host_wwl = '0;
+    endtask
+
+    task automatic compose_check(input logic [15:0][3:0] pixel, input logic [15:0][3:0] kernel);
+        int expected = 0;
+        for (int row = 0; row < 16; row++) begin
+            write_row(row, kernel[row]);
+            expected += pixel[row] * kernel[row];
+        end
+        @(negedge clk);
+        host_we = 1'b0;
+        wait (half_clock == 15);
+        for (int b = 0; b < 4; b++) begin
+            logic [15:0] bits;
+            logic [63:0] flat;
+            flat = pixel;
+            for (int row = 0; row < 16; row++) bits[row] = flat[row * 4 + b];
+            host_x = bits;
+            start = (b == 0);
+            wait (half_clock == 2);
+            wait (half_clock == 15);
+        end
+        start = 1'b0;
+        repeat (8) @(posedge clk);
+        check($sformatf("dot %0d, got %0d", expected, dot), valid && dot == expected);
+        $display("composed dot %0d (expected %0d)", dot, expected);
+    endtask
+
+    initial begin
+        logic [15:0][3:0] pixel;
+        logic [15:0][3:0] kernel;
+
+        calibrate(6, 7, 1'b0);
+        calibrate(1, 2, 1'b0);
+        calibrate(12, 13, 1'b0);
+        calibrate(13, 14, 1'b0);
+        calibrate(14, 0, 1'b1);
+        calibrate(0, 0, 1'b1);
+        calibrate(16, 0, 1'b1);
+
+        shortest = 0;
+        for (int row = 0; row < 16; row++) begin
+            pixel[row] = 4'(row);
+            kernel[row] = 4'(15 - row);
+        end
+        compose_check(pixel, kernel);
+        for (int row = 0; row < 16; row++) begin
+            pixel[row] = 4'hf;
+            kernel[row] = 4'hf;
+        end
+        compose_check(pixel, kernel);
+        for (int row = 0; row < 16; row++) begin
+            pixel[row] = 4'((row * 7 + 3) % 16);
+            kernel[row] = 4'((row * 5 + 1) % 16);
+        end
+        compose_check(pixel, kernel);
+
+        $display("ctrl_tb: %0d passed, %0d failed", checks - failures, failures);
+        if (failures != 0) $fatal(1, "ctrl_tb failed");
+        $finish;
+    end
+
+endmodule
