@@ -8,11 +8,45 @@ PYTHON ?= python3
 LEAVES := abecol_bitcell abecol_pgen abecol_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl test signoff clean
+.PHONY: all netlist rtl rtl-test test check signoff clean
 
 all: netlist rtl
 
 netlist: $(NETLISTS)
+
+# logic: one bench-side host per whole-circuit bench, each with its own sequence
+RTL := rtl/abecol_phase.sv rtl/abecol_ctrl.sv rtl/abecol_compose.sv
+HOSTS := TRANSFER CHECKER CYCLE LEAK POWER
+
+rtl: $(HOSTS:%=build/rtl/host_%.vvp)
+
+build/rtl/host_%.vvp: $(RTL) benches/abecol_host.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -DBENCH_$* -o $@ $(RTL) benches/abecol_host.sv
+
+build/rtl/ctrl_tb.vvp: $(RTL) tests/rtl/ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL) tests/rtl/ctrl_tb.sv
+
+# vvp's exit status does not follow $$fatal, so the summary line decides
+rtl-test: build/rtl/ctrl_tb.vvp
+	vvp -n $< | tee build/rtl/ctrl_tb.log
+	@grep -q "^ctrl_tb: [0-9]* passed, 0 failed" build/rtl/ctrl_tb.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# sign-off of every configuration; rows still open are printed from signoff/pending
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== rows still open (signoff/pending)"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+check: all rtl-test test signoff
 
 # xschem wants its own folder, or parallel runs exit 1 with no netlist
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

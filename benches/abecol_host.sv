@@ -1,12 +1,15 @@
 `timescale 1ps/1ps
 // Bench side of the d_cosim link: the sensor's timing controller, the host and a logger.
 //
-// The phases follow the architecture's table, each moved by `skew` against the clock.
-// The host talks to the array through abecol_ctrl. Every conversion that the logic
+// The phases follow the architecture's table. They are taken from one of three copies of
+// the clock, on time, 0.5 ns early or 0.5 ns late, so that skew needs no delay inside the
+// Verilog. The host talks to the array through abecol_ctrl. Every conversion that the logic
 // samples is written to host.log with the inputs that produced it, for the measurement
 // scripts. One sequence is compiled in per bench (BENCH_TRANSFER, BENCH_CHECKER, ...).
 module abecol_host (
     input  logic        clk,
+    input  logic        clk_early,
+    input  logic        clk_late,
     input  logic [15:0] therm,
     output logic        pre,
     output logic        hold,
@@ -37,6 +40,7 @@ module abecol_host (
     int half_clock = 15;
     int cycle = -1;
     int skew = 0;
+    logic [7:0] on_time, early, late;
     int clocks = 0;
     int log_file;
     logic [15:0] x_applied = '0;
@@ -50,22 +54,27 @@ module abecol_host (
 
     assign trim = trim_forced ? trim_value : ctrl_trim;
 
-    initial begin
-        log_file = $fopen("host.log", "w");
-        pre  = 1'b1;
-        hold = 1'b0;
-        sel  = '0;
-        cmp  = 1'b0;
-    end
+    initial log_file = $fopen("host.log", "w");
 
-    // timing controller: each edge sets the phases of the next half-clock, skewed
+    // timing controller: phases of each copy of the clock, switched only in half-clock 3,
+    // where all three agree, so that a change of skew makes no glitch
+    abecol_phases #(.FIRST(0)) phases_on_time (.clk (clk), .phases (on_time));
+    abecol_phases #(.FIRST(2)) phases_early (.clk (clk_early), .phases (early));
+    abecol_phases #(.FIRST(0)) phases_late (.clk (clk_late), .phases (late));
+
+    int skew_used = 0;
+    always @(posedge on_time[7]) skew_used = skew;
+
+    assign {pre, hold, sel, cmp} = skew_used > 0 ? late[6:0] : skew_used < 0 ? early[6:0] : on_time[6:0];
+
+    // cycle count and the logger
     always @(posedge clk or negedge clk) begin
-        int next;
         int column;
         half_clock = (half_clock + 1) % 16;
         if (half_clock == 0) begin
             cycle++;
             $fdisplay(log_file, "cycle %0d %0d", cycle, $time);
+            $fflush(log_file);
         end
 
         if (clk && half_clock == 2)
@@ -77,14 +86,6 @@ module abecol_host (
         if (clk && cal_done && column >= 0)
             $fdisplay(log_file, "read %0d %0d %h %h %h %0d", column == 3 ? cycle - 1 : cycle,
                       column, x_applied, therm, trim, $time);
-        next = (half_clock + 1) % 16;
-        pre  <= #(HALF + skew) (next <= 1);
-        hold <= #(HALF + skew) (next >= 2);
-        sel  <= #(HALF + skew) (next == 4 || next == 5)   ? 4'b0001 :
-                               (next == 7 || next == 8)   ? 4'b0010 :
-                               (next == 10 || next == 11) ? 4'b0100 :
-                               (next == 13 || next == 14) ? 4'b1000 : 4'b0000;
-        cmp  <= #(HALF + skew) (next == 5 || next == 8 || next == 11 || next == 14);
     end
 
     always @(posedge clk) if (rst_n && !cal_done) clocks++;
@@ -96,12 +97,10 @@ module abecol_host (
     endtask
 
     task automatic await_calibration();
-        // reset is released just before a cycle boundary
-        wait (cycle == 0 && half_clock == 14);
-        rst_n = 1'b0;
-        wait (half_clock == 15);
-        #(HALF / 2);
-        rst_n = 1'b1;
+        // a reset pulse that ends between the first rising and falling edges, so that the
+        // first cycle after time zero is already the fill cycle
+        #(HALF / 8) rst_n = 1'b0;
+        #(HALF / 4) rst_n = 1'b1;
         wait (cal_done);
         $fdisplay(log_file, "cal %0d %0d %0d %0d", clocks, ctrl_trim, cal_fail, $time);
         $fflush(log_file);
@@ -119,16 +118,31 @@ module abecol_host (
         $fdisplay(log_file, "write %0d %h %0d", row, value, $time);
     endtask
 
-    task automatic write_all(input logic [3:0] value);
+    // every row of the mask at once, to save simulated time
+    task automatic write_rows(input logic [15:0] rows, input logic [3:0] value);
         @(posedge clk);
         host_wd = value;
         host_we = 1'b1;
         @(negedge clk);
-        host_wwl = '1;
+        host_wwl = rows;
         @(negedge clk);
         host_wwl = '0;
         for (int row = 0; row < 16; row++)
-            $fdisplay(log_file, "write %0d %h %0d", row, value, $time);
+            if (rows[row]) $fdisplay(log_file, "write %0d %h %0d", row, value, $time);
+    endtask
+
+    task automatic write_all(input logic [3:0] value);
+        write_rows('1, value);
+    endtask
+
+    // rows that share a weight are written together
+    task automatic write_weights(input logic [63:0] weights);
+        for (int value = 0; value < 16; value++) begin
+            logic [15:0] rows;
+            for (int row = 0; row < 16; row++)
+                rows[row] = weights[4 * row +: 4] == value;
+            if (rows != 0) write_rows(rows, 4'(value));
+        end
     endtask
 
     task automatic end_writes();
@@ -160,9 +174,11 @@ module abecol_host (
     localparam logic [79:0] BITS = {16'hffff, 16'hffdf, 16'h1002, 16'h7daf, 16'he1f1};
 
     initial begin
-        await_calibration();
+        logic [63:0] weights;
         for (int row = 0; row < 16; row++)
-            write_row(row, {COLUMNS[48 + row], COLUMNS[32 + row], COLUMNS[16 + row], COLUMNS[row]});
+            weights[4 * row +: 4] = {COLUMNS[48 + row], COLUMNS[32 + row], COLUMNS[16 + row], COLUMNS[row]};
+        await_calibration();
+        write_weights(weights);
         end_writes();
         for (int b = 0; b < 5; b++)
             input_bit(BITS[16 * b +: 16], b == 0);
@@ -222,11 +238,13 @@ module abecol_host (
     // seeded random weights and inputs, eight input-bit cycles
     integer seed = 20261219;
     logic [15:0] bits;
+    logic [63:0] weights;
 
     initial begin
-        await_calibration();
         for (int row = 0; row < 16; row++)
-            write_row(row, 4'($random(seed)));
+            weights[4 * row +: 4] = 4'($random(seed));
+        await_calibration();
+        write_weights(weights);
         end_writes();
         $fdisplay(log_file, "window %0d", cycle + 1);
         for (int b = 0; b < 8; b++) begin
@@ -236,5 +254,26 @@ module abecol_host (
         finish(1);
     end
 `endif
+
+endmodule
+
+// Phases of the architecture's table, {half-clock 3, pre, hold, sel[3:0], cmp}, from the
+// edges of one clock. FIRST is the half-clock that the clock's first edge starts.
+module abecol_phases #(parameter int FIRST = 0) (
+    input  logic       clk,
+    output logic [7:0] phases
+);
+
+    int half_clock = FIRST - 1;
+
+    initial phases = 8'b01000000;
+
+    always @(posedge clk or negedge clk) begin
+        half_clock = (half_clock + 1) % 16;
+        phases <= {half_clock == 3, half_clock <= 1, half_clock >= 2,
+                   half_clock == 13 || half_clock == 14, half_clock == 10 || half_clock == 11,
+                   half_clock == 7 || half_clock == 8, half_clock == 4 || half_clock == 5,
+                   half_clock == 5 || half_clock == 8 || half_clock == 11 || half_clock == 14};
+    end
 
 endmodule

@@ -1,0 +1,34 @@
+ABECOL cycle time: full scale, zero and full scale back to back with the phases skewed 0.5 ns late, then early
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include build/xschem/abecol_bitcell.spice
+.include build/xschem/abecol_pgen.spice
+.include build/xschem/abecol_cmp.spice
+.include spice/abecol_rows.sp
+.include spice/abecol_write.sp
+.include spice/abecol_mux.sp
+.include spice/abecol_core.sp
+.include spice/abecol_flash.sp
+.include spice/abecol.sp
+.include benches/rig.sp
+
+* logic outputs move 100 ps after their edge, as a flip-flop's would
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_CYCLE.vvp"] delay=100p
+
+.save v(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) 
+* Looser absolute and charge tolerances and a 1 ns ceiling on the step take the whole
+* circuit from about 9,900 to 1,800 iterations over its first 60 ns. The signals that
+* decide a count are millivolts apart at the least, and 1 fC is 1 uV on a bitline.
+.option method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-12
+.tran 100p 620n 0 1n uic
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata therm.txt vdd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 
+.endc
+.end

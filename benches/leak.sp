@@ -1,0 +1,35 @@
+ABECOL all-zero column with sixteen rows open at trim code 15
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include build/xschem/abecol_bitcell.spice
+.include build/xschem/abecol_pgen.spice
+.include build/xschem/abecol_cmp.spice
+.include spice/abecol_rows.sp
+.include spice/abecol_write.sp
+.include spice/abecol_mux.sp
+.include spice/abecol_core.sp
+.include spice/abecol_flash.sp
+.include spice/abecol.sp
+.include benches/rig.sp
+
+* logic outputs move 100 ps after their edge, as a flip-flop's would
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_LEAK.vvp"] delay=100p
+
+.save v(vdd) v(xdut.vin)
+* Looser absolute and charge tolerances and a 1 ns ceiling on the step take the whole
+* circuit from about 9,900 to 1,800 iterations over its first 60 ns. The signals that
+* decide a count are millivolts apart at the least, and 1 fC is 1 uV on a bitline.
+.option method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-12
+.tran 100p 370n 0 1n uic
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+let vin = v(xdut.vin)
+wrdata vin.txt vdd vin
+.endc
+.end
