@@ -147,20 +147,23 @@ let v50 = 0.5 * vdd_run
 let v90 = 0.9 * vdd_run
 
 * bitlines before and after the pulse, after the hold and after the next precharge
+* We take the read point 4 ns after the pulse ends, because the cells storing 1 recharge
+* their read node from the bitline for about 3 ns after rwl falls, and that charge is part
+* of the packet, not droop.
 meas tran top0 find v(rbl0) at=212.9n
-meas tran read0 find v(rbl0) at=217.3n
+meas tran read0 find v(rbl0) at=220.3n
 meas tran held0 find v(rbl0) at=262.3n
 meas tran again0 find v(rbl0) at=268.7n
 meas tran top1 find v(rbl1) at=212.9n
-meas tran read1 find v(rbl1) at=217.3n
+meas tran read1 find v(rbl1) at=220.3n
 meas tran held1 find v(rbl1) at=262.3n
 meas tran again1 find v(rbl1) at=268.7n
 meas tran top2 find v(rbl2) at=212.9n
-meas tran read2 find v(rbl2) at=217.3n
+meas tran read2 find v(rbl2) at=220.3n
 meas tran held2 find v(rbl2) at=262.3n
 meas tran again2 find v(rbl2) at=268.7n
 meas tran top3 find v(rbl3) at=212.9n
-meas tran read3 find v(rbl3) at=217.3n
+meas tran read3 find v(rbl3) at=220.3n
 meas tran held3 find v(rbl3) at=262.3n
 meas tran again3 find v(rbl3) at=268.7n
 

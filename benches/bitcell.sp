@@ -35,7 +35,7 @@ xwrite wd VSS VSS VSS we wbl wbl1 wbl2 wbl3 wblb wblb1 wblb2 wblb3 VDD VSS abeco
 * cell under test with its row and bitline loads
 xcell wwl wbl wblb rwl rbl VDD VSS abecol_bitcell
 cwl_wwl wwl VSS 12f ; capacitive model of 3 more access gates and the row wire
-cwl_rwl rwl VSS 130f ; capacitive model of 3 more read gates (w=0.5u l=5u) and the row wire
+cwl_rwl rwl VSS 37f ; capacitive model of 3 more read gates (w=1u l=0.6u, 9 fF each) and the row wire
 cwl_wbl wbl VSS 28f ; capacitive model of 17 unselected access junctions and the column wire
 cwl_wblb wblb VSS 28f ; same on the complement
 

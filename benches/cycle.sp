@@ -14,6 +14,10 @@ ABECOL cycle time: full scale, zero and full scale back to back with the phases 
 .include spice/abecol.sp
 .include benches/rig.sp
 
+* the clock 0.5 ns early and 0.5 ns late, for the timing controller's skewed phases
+vclk_early clk_early_pin 0 pulse(0 {vdd} 5.75n 50p 50p 3.075n 6.25n)
+vclk_late clk_late_pin 0 pulse(0 {vdd} 0.5n 50p 50p 3.075n 6.25n)
+
 * logic outputs move 100 ps after their edge, as a flip-flop's would
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_CYCLE.vvp"] delay=100p
 
@@ -21,7 +25,7 @@ ABECOL cycle time: full scale, zero and full scale back to back with the phases 
 * Looser absolute and charge tolerances and a 1 ns ceiling on the step take the whole
 * circuit from about 9,900 to 1,800 iterations over its first 60 ns. The signals that
 * decide a count are millivolts apart at the least, and 1 fC is 1 uV on a bitline.
-.option method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-12
+.option method=trap reltol=1e-3 chgtol=1e-12
 .tran 100p 620n 0 1n uic
 
 .control

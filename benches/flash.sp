@@ -199,6 +199,7 @@ let count_overdrive = count[1]
 let count_mid = count[2]
 let count_full = count[3]
 let vin_full_mv = 1000*(vsup - settled[3])
+let zero_offset_mv = 1000*(settled[0] - vsup)
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_lsb = $&kickback_lsb"
 echo "kick_drift_mv = $&kick_drift_mv"
@@ -210,5 +211,6 @@ echo "decision_ns = $&decision_ns"
 echo "overdrive_mv = $&overdrive_mv"
 echo "tap16_error_mv = $&tap_error_mv"
 echo "vin_full_drop_mv = $&vin_full_mv"
+echo "zero_offset_mv = $&zero_offset_mv"
 .endc
 .end

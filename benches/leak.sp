@@ -14,6 +14,10 @@ ABECOL all-zero column with sixteen rows open at trim code 15
 .include spice/abecol.sp
 .include benches/rig.sp
 
+* the phases follow the clock without skew
+vclk_early clk_early_pin clk_pin 0
+vclk_late clk_late_pin clk_pin 0
+
 * logic outputs move 100 ps after their edge, as a flip-flop's would
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_LEAK.vvp"] delay=100p
 
@@ -21,7 +25,7 @@ ABECOL all-zero column with sixteen rows open at trim code 15
 * Looser absolute and charge tolerances and a 1 ns ceiling on the step take the whole
 * circuit from about 9,900 to 1,800 iterations over its first 60 ns. The signals that
 * decide a count are millivolts apart at the least, and 1 fC is 1 uV on a bitline.
-.option method=trap reltol=1e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-12
+.option method=trap reltol=1e-3 chgtol=1e-12
 .tran 100p 370n 0 1n uic
 
 .control

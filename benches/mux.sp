@@ -1,66 +1,96 @@
-ABECOL column mux, on resistance, settling and charge sharing into the converter
+ABECOL column mux, connect offset, on resistance, settling and charge sharing
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include build/xschem/abecol_cmp.spice
 .include spice/abecol_mux.sp
-.include spice/abecol_flash.sp
 
 .param vdd=1.2
-.param lsb={0.0233*vdd}
 
 * supplies
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* column 0 bitline, 1 pF MIM and 150 um of wire, starts at the count 16 level, 16 LSB over a share gain of 0.77
-xcap0 rbl0 VSS cap_cmim w=25.75u l=25.75u
-cw0 rbl0 VSS 30f
-.ic v(rbl0)={vdd*0.5158}
+* bitlines of mux a, 1 pF MIM and 150 um of wire each, column 1 held at 0.6 VDD
+xcap_a0 rbl_a0 VSS cap_cmim w=25.75u l=25.75u
+xcap_a1 rbl_a1 VSS cap_cmim w=25.75u l=25.75u
+xcap_a2 rbl_a2 VSS cap_cmim w=25.75u l=25.75u
+xcap_a3 rbl_a3 VSS cap_cmim w=25.75u l=25.75u
+cw_a0 rbl_a0 VSS 30f
+cw_a1 rbl_a1 VSS 30f
+cw_a2 rbl_a2 VSS 30f
+cw_a3 rbl_a3 VSS 30f
 
-* idle columns at VDD
-vbl1 rbl1 0 {vdd}
-vbl2 rbl2 0 {vdd}
-vbl3 rbl3 0 {vdd}
+* bitlines of mux b at twice the capacitance, which separates injected charge from charge sharing
+xcap_b0 rbl_b0 VSS cap_cmim w=25.75u l=25.75u m=2
+xcap_b1 rbl_b1 VSS cap_cmim w=25.75u l=25.75u m=2
+cw_b0 rbl_b0 VSS 60f
+cw_b1 rbl_b1 VSS 60f
+vbl_b2 rbl_b2 0 {vdd}
+vbl_b3 rbl_b3 0 {vdd}
+.ic v(rbl_a0)={vdd} v(rbl_a1)={0.6*vdd} v(rbl_a2)={vdd} v(rbl_a3)={vdd}
++ v(rbl_b0)={vdd} v(rbl_b1)={0.6*vdd}
 
-* select 0 for 10 ns from 3.125 ns, 50 ps edges through 300 ohm
-vsel0 sel0_src 0 pwl(0 0 3.125n 0 3.175n {vdd} 13.125n {vdd} 13.175n 0)
+* select 0 then select 1 for one clock each, one half-clock apart, 50 ps edges through 300 ohm
+vsel0 sel0_src 0 pwl(0 0 3.125n 0 3.175n {vdd} 9.375n {vdd} 9.425n 0)
+vsel1 sel1_src 0 pwl(0 0 12.5n 0 12.55n {vdd} 18.75n {vdd} 18.8n 0)
 rsel0 sel0_src sel0 300
-vsel1 sel1 0 0
+rsel1 sel1_src sel1 300
 vsel2 sel2 0 0
 vsel3 sel3 0 0
 
-* converter as the load, strobe held low
-vcmp cmp 0 0
-xmux rbl0 rbl1 rbl2 rbl3 sel0 sel1 sel2 sel3 vin VDD VSS abecol_mux
-xflash vin cmp therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 VDD VSS abecol_flash
+* converter inputs as 0.22 pF MIM each, 16 preamplifier gates and 200 um of wire, kept linear
+* so that the two bitline sizes separate the injected charge cleanly
+xload_a vin_a VSS cap_cmim w=12u l=12u
+xload_b vin_b VSS cap_cmim w=12u l=12u
+xmux_a rbl_a0 rbl_a1 rbl_a2 rbl_a3 sel0 sel1 sel2 sel3 vin_a VDD VSS abecol_mux
+xmux_b rbl_b0 rbl_b1 rbl_b2 rbl_b3 sel0 sel1 sel2 sel3 vin_b VDD VSS abecol_mux
 
-* second mux for the on resistance, sel0 held high, 10 uA drawn from its output
+* third mux for the on resistance, sel0 held high, 10 uA drawn from its output
 xmux_dc bl_dc VSS VSS VSS VDD VSS VSS VSS vin_dc VDD VSS abecol_mux
 vbl_dc bl_dc 0 {vdd}
 idraw vin_dc 0 10u
 
-.save v(VDD) v(vin) v(rbl0) v(sel0) v(bl_dc) v(vin_dc)
+.save v(VDD) v(vin_a) v(vin_b) v(rbl_a0) v(rbl_a1) v(rbl_b0) v(rbl_b1) v(sel0) v(sel1)
++ v(bl_dc) v(vin_dc)
 
 .control
 set num_threads=1
-
-* settling and charge sharing
-tran 10p 14n
+tran 10p 19n
 meas tran vsup find v(VDD) at=1n
-meas tran bl_start find v(rbl0) at=3n
-meas tran vin_start find v(vin) at=3n
-meas tran vin_final find v(vin) at=13n
-let band = vin_final + 1m
+let lsb = 0.0233*vsup
 let half = vsup/2
-meas tran t_sel when v(sel0)=$&half rise=1
-let t_settle = -1
-meas tran t_settle when v(vin)=$&band cross=last from=3n to=13n
-let settle_ns = (t_settle - t_sel)*1e9
-let share_gain = (vin_start - vin_final)/(vin_start - bl_start)
-echo "settle_ns = $&settle_ns"
+
+* column 0 at VDD, strobe one half-clock after the select
+meas tran t_sel0 when v(sel0)=$&half rise=1
+let at = t_sel0 + 3.125n
+meas tran bl_a0 find v(rbl_a0) at=3n
+meas tran x_a0 find v(vin_a) at=$&at
+let offset_top = 1000*(x_a0 - bl_a0)
+
+* column 1 at 0.6 VDD, injected charge over the total from the two bitline sizes
+meas tran t_sel1 when v(sel1)=$&half rise=1
+let at = t_sel1 + 3.125n
+meas tran bl_a1 find v(rbl_a1) at=12.4n
+meas tran bl_b1 find v(rbl_b1) at=12.4n
+meas tran x_a1 find v(vin_a) at=$&at
+meas tran x_b1 find v(vin_b) at=$&at
+meas tran top_a1 find v(vin_a) at=12.4n
+meas tran top_b1 find v(vin_b) at=12.4n
+let ratio = (2*(bl_b1 - x_b1) - (bl_a1 - x_a1))/((top_a1 - x_a1) - (top_b1 - x_b1))
+let charge = -(bl_a1 - x_a1) - ratio*(top_a1 - x_a1)
+let offset_low = 1000*charge/(1 + ratio)
+let share_gain = 1/(1 + ratio)
+echo "connect_offset_top_mv = $&offset_top"
+echo "connect_offset_low_mv = $&offset_low"
 echo "share_gain = $&share_gain"
+
+* settling of column 1 to 1 mV of its level at the end of the select
+meas tran x_end find v(vin_a) at=18.7n
+let band = x_end + 1m
+let t_settle = -1
+meas tran t_settle when v(vin_a)=$&band cross=last from=12.5n to=18.7n
+let settle_ns = (t_settle - t_sel1)*1e9
+echo "settle_ns = $&settle_ns"
 
 * on resistance from 0.5 VDD to VDD
 dc vbl_dc 0.5 1.35 0.01

@@ -9,9 +9,8 @@ vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 3.075n 6.25n)
 rclk clk_source clk_pin 100
 cclk clk_pin 0 10f
 
-* the same clock 0.5 ns early and 0.5 ns late, for the timing controller's skewed phases
-vclk_early clk_early_pin 0 pulse(0 {vdd} 5.75n 50p 50p 3.075n 6.25n)
-vclk_late clk_late_pin 0 pulse(0 {vdd} 0.5n 50p 50p 3.075n 6.25n)
+* clk_early_pin and clk_late_pin come from the deck: the cycle bench skews them,
+* the others tie them to clk_pin
 
 * threshold at half the supply; a window between two levels turns one edge into two
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

@@ -4,6 +4,46 @@ Design failures
 Each failure met while building ABECOL, with its cause and the fix. Figures are
 from schematic simulations unless a line says otherwise.
 
+Array
+-----
+
+Zero column dropped 175 mV
+   In the first cell the wordline-gated device was the long one (0.5/5 um)
+   and sat under a short weight-gated device. When the read wordline fell, its
+   channel charge (about 15 fC) pushed the node between the two devices to
+   about -0.7 V, so the weight-gated device of a cell storing 0 turned on and
+   refilled that node from the bitline. Sixteen open zero cells took 175 mV at
+   tt and 226 mV at fast, and the held bitline drooped 15 to 19 mV. Slower
+   wordline edges did not help. The sizes were swapped: the weight-gated
+   device at the bitline is now the long one that sets the current (0.5/5 um)
+   and the wordline device is a short switch (1/0.6 um) with a quarter of the
+   channel charge. Sixteen zero cells now take about 7 mV at tt in a
+   stand-alone stack bench, and the all-zero column reads 0 at fast.
+
+Read-wordline edges of 154 ps
+   The first row driver under-counted the load of four read gates. A
+   three-inverter taper brought the edges under 100 ps.
+
+Read node recharged for 8 ns after the pulse
+   With a 0.5/5 um weight-gated device, each cell storing 1 kept drawing
+   charge from the bitline for about 8 ns after its wordline fell, as its
+   read node (25 fF of gate) recharged and kicked the weak storage node.
+   Columns converted later saw up to two counts more, and the calibrated
+   column 0 could not stand for the others. The device is now 0.3/2.5 um
+   (0.75 um2), whose read node settles within about 3 ns, before the first
+   column connects.
+
+Write driver fed back through the array
+   A write driver that took ``wbl`` from a NAND of ``we`` and ``wblb`` failed
+   the write of zeros into sixteen rows at once at sf: sixteen cells storing 1
+   pulled ``wblb`` down to 0.13 V through their access devices, so ``wbl``
+   stayed high. Each bitline now has its own gate on ``wd``.
+
+Row drivers too slow after slimming
+   The first slim row driver (2u/4u wordline inverter after a 1u NAND2 and a
+   3u/6u buffer of the shared enable) gave 134 ps edges at slow. Wider NAND2s,
+   a 4u/12u wordline inverter and a 10u/20u enable buffer give 65 to 75 ps.
+
 Pulse generator
 ---------------
 
@@ -59,8 +99,38 @@ Bitline started at 0 V
    ``.ic`` with ``uic`` on a cap_cmim started the bitline at 0.04 V, because
    the model's inner node starts at zero. The benches no longer use ``uic``.
 
+Column mux connected with an offset
+   When a column connected, ``vin`` fell 8 to 17 mV below the bitline, because
+   the pass PMOS drew its channel charge from ``vin`` and the bitline and the
+   NMOS had no channel to cancel it near VDD. In the whole circuit at tt every
+   nonzero count then read one high. A shared dummy PMOS on ``vin`` that turns
+   off as the pass gates turn on now returns the charge. A full-size (12 um)
+   dummy overshot by 7 mV, because the NMOS overlap and the reset release add
+   charge of the same sign, so the dummy is 8 um.
+
+Calibration at the bottom of the trim range
+   With the mux offset above and the row driver's delay, the whole circuit
+   calibrated to code 2 or 3 at tt, although the pulse generator alone sat
+   near mid code. The ramp capacitors of the pulse generator were scaled down
+   by about 11 %, which moves the calibration up by about five codes.
+
 Logic and benches
 -----------------
+
+Phases lost in the co-simulation
+   The first timing controller moved its phases with delays inside the
+   Verilog (for the skew of the cycle bench). Under d_cosim some of these
+   events were lost, so a select stayed low for a whole cycle or two selects
+   were high at once, and columns read 0 at random. The controller now follows
+   three copies of the clock that ngspice makes (on time, 0.5 ns early, 0.5 ns
+   late) and changes no output between clock edges.
+
+Mismatch samples found no operating point
+   With mismatch, ngspice's operating point and its transient fallback both
+   stopped with "timestep too small". The whole-circuit benches now start
+   without one, from a supply ramped from zero in 1 ns, and the first cycle
+   (precharge, then the calibration's write of ones) defines every stored
+   node.
 
 One clock edge seen twice
    An adc_bridge with separate low and high thresholds passes through the

@@ -107,8 +107,8 @@ N 620 200 660 200 {lab=VSS}
 C {lab_pin.sym} 660 200 0 0 {name=l59 sig_type=std_logic lab=VSS}
 T {writes in half a clock at sf, 1.08 V, -20 C} 670 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M7
-l=5u
-w=0.5u
+l=2.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -122,7 +122,7 @@ N 1180 -100 1140 -100 {lab=q}
 C {lab_pin.sym} 1140 -100 0 0 {name=l67 sig_type=std_logic lab=q}
 N 1220 -100 1260 -100 {lab=VSS}
 C {lab_pin.sym} 1260 -100 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {long channel sets about 14 uA at tt and the 2 % sigma; the pulse generator replicates it} 1270 -110 0 0 0.2 0.2 {}
+T {sets about 16 uA at tt; 0.75 um2 for the 2 % sigma, small gate so q and the read node settle fast; replicated by the pulse generator} 1270 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M8
 l=0.6u
 w=1u
