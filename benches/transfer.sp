@@ -22,9 +22,9 @@ vclk_late clk_late_pin clk_pin 0
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_TRANSFER.vvp"] delay=100p
 
 .save v(vdd) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3)
-* Looser absolute and charge tolerances and a 1 ns ceiling on the step take the whole
-* circuit from about 9,900 to 1,800 iterations over its first 60 ns. The signals that
-* decide a count are millivolts apart at the least, and 1 fC is 1 uV on a bitline.
+* A looser charge tolerance and a 1 ns ceiling on the step take the whole circuit
+* from about 9,900 to 1,800 iterations over its first 60 ns; gear and looser voltage
+* tolerances stopped on "timestep too small" in some runs.
 .option method=trap reltol=1e-3 chgtol=1e-12
 .tran 100p 620n 0 1n uic
 

@@ -148,8 +148,8 @@ C {devices/lab_pin.sym} 820 250 0 1 {name=l44 lab=VSS}
 T {same as the bitcell wordline device} 740 305 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=C_ramp
 model=cap_cmim
-w=11.6u
-l=11.6u
+w=9.3u
+l=9.3u
 m=1
 spiceprefix=X
 }
@@ -171,8 +171,8 @@ C {devices/lab_pin.sym} 1620 250 0 1 {name=l50 lab=VDD}
 T {a few ps of RC with the unit capacitor} 1540 305 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 250 0 0 {name=C_unit0
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -194,8 +194,8 @@ C {devices/lab_pin.sym} 2420 250 0 1 {name=l56 lab=VDD}
 T {a few ps of RC with the unit capacitor} 2340 305 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 250 0 0 {name=C_unit1
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -217,8 +217,8 @@ C {devices/lab_pin.sym} 20 500 0 1 {name=l62 lab=VDD}
 T {a few ps of RC with the unit capacitor} -60 555 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=C_unit2
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -240,8 +240,8 @@ C {devices/lab_pin.sym} 820 500 0 1 {name=l68 lab=VDD}
 T {a few ps of RC with the unit capacitor} 740 555 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C_unit3
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -263,8 +263,8 @@ C {devices/lab_pin.sym} 1620 500 0 1 {name=l74 lab=VDD}
 T {a few ps of RC with the unit capacitor} 1540 555 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 500 0 0 {name=C_unit4
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -286,8 +286,8 @@ C {devices/lab_pin.sym} 2420 500 0 1 {name=l80 lab=VDD}
 T {a few ps of RC with the unit capacitor} 2340 555 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 500 0 0 {name=C_unit5
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -309,8 +309,8 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l86 lab=VDD}
 T {a few ps of RC with the unit capacitor} -60 805 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 750 0 0 {name=C_unit6
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -332,8 +332,8 @@ C {devices/lab_pin.sym} 820 750 0 1 {name=l92 lab=VDD}
 T {a few ps of RC with the unit capacitor} 740 805 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 750 0 0 {name=C_unit7
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -355,8 +355,8 @@ C {devices/lab_pin.sym} 1620 750 0 1 {name=l98 lab=VDD}
 T {a few ps of RC with the unit capacitor} 1540 805 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 750 0 0 {name=C_unit8
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -378,8 +378,8 @@ C {devices/lab_pin.sym} 2420 750 0 1 {name=l104 lab=VDD}
 T {a few ps of RC with the unit capacitor} 2340 805 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 750 0 0 {name=C_unit9
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -401,8 +401,8 @@ C {devices/lab_pin.sym} 20 1000 0 1 {name=l110 lab=VDD}
 T {a few ps of RC with the unit capacitor} -60 1055 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=C_unit10
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -424,8 +424,8 @@ C {devices/lab_pin.sym} 820 1000 0 1 {name=l116 lab=VDD}
 T {a few ps of RC with the unit capacitor} 740 1055 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C_unit11
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -447,8 +447,8 @@ C {devices/lab_pin.sym} 1620 1000 0 1 {name=l122 lab=VDD}
 T {a few ps of RC with the unit capacitor} 1540 1055 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1000 0 0 {name=C_unit12
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -470,8 +470,8 @@ C {devices/lab_pin.sym} 2420 1000 0 1 {name=l128 lab=VDD}
 T {a few ps of RC with the unit capacitor} 2340 1055 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 1000 0 0 {name=C_unit13
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
@@ -493,8 +493,8 @@ C {devices/lab_pin.sym} 20 1250 0 1 {name=l134 lab=VDD}
 T {a few ps of RC with the unit capacitor} -60 1305 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1250 0 0 {name=C_unit14
 model=cap_cmim
-w=2.27u
-l=2.27u
+w=1.92u
+l=1.92u
 m=1
 spiceprefix=X
 }
