@@ -22,11 +22,11 @@ vclk_late clk_late_pin 0 pulse(0 {vdd} 0.5n 50p 50p 3.075n 6.25n)
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_CYCLE.vvp"] delay=100p
 
 .save v(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) 
-* A looser charge tolerance and a 1 ns ceiling on the step take the whole circuit
-* from about 9,900 to 1,800 iterations over its first 60 ns; gear and looser voltage
-* tolerances stopped on "timestep too small" in some runs.
-.option method=trap reltol=1e-3 chgtol=1e-12
-.tran 100p 620n 0 1n uic
+* Gear with a charge tolerance of 0.1 pC: trapezoidal integration stopped on
+* "timestep too small" in some runs, and 1 pC let the solver step over the pulse
+* generator's slow comparator. The step stays at 100 ps at most for the same reason.
+.option method=gear reltol=1e-3 chgtol=1e-13
+.tran 100p 620n 0 100p uic
 
 .control
 set num_threads=1

@@ -18,12 +18,13 @@ rpre pre_src pre 500
 rhold hold_src hold 500
 
 * trim code counts up by one each cycle after a warm-up cycle at code 0, changing
-* 1 ns into the precharge. The first cycle starts from the operating point, where
-* the comparator's auto-zero node is exact, so we keep it out of the record.
-vtrim0 trim0_src 0 pulse(0 {vdd} 101n 50p 50p 49.95n 100n)
-vtrim1 trim1_src 0 pulse(0 {vdd} 151n 50p 50p 99.95n 200n)
-vtrim2 trim2_src 0 pulse(0 {vdd} 251n 50p 50p 199.95n 400n)
-vtrim3 trim3_src 0 pulse(0 {vdd} 451n 50p 50p 399.95n 800n)
+* 1 ns into the precharge, then holds code 6 for eight cycles. The first cycle
+* starts from the operating point, where the comparator's auto-zero node is
+* exact, so we keep it out of the record.
+vtrim0 trim0_src 0 pwl(0 0 101n 0 101.05n {vdd} 151n {vdd} 151.05n 0 201n 0 201.05n {vdd} 251n {vdd} 251.05n 0 301n 0 301.05n {vdd} 351n {vdd} 351.05n 0 401n 0 401.05n {vdd} 451n {vdd} 451.05n 0 501n 0 501.05n {vdd} 551n {vdd} 551.05n 0 601n 0 601.05n {vdd} 651n {vdd} 651.05n 0 701n 0 701.05n {vdd} 751n {vdd} 751.05n 0 801n 0 801.05n {vdd} 851n {vdd} 851.05n 0)
+vtrim1 trim1_src 0 pwl(0 0 151n 0 151.05n {vdd} 251n {vdd} 251.05n 0 351n 0 351.05n {vdd} 451n {vdd} 451.05n 0 551n 0 551.05n {vdd} 651n {vdd} 651.05n 0 751n 0 751.05n {vdd})
+vtrim2 trim2_src 0 pwl(0 0 251n 0 251.05n {vdd} 451n {vdd} 451.05n 0 651n 0 651.05n {vdd})
+vtrim3 trim3_src 0 pwl(0 0 451n 0 451.05n {vdd} 851n {vdd} 851.05n 0)
 rtrim0 trim0_src trim0 1k
 rtrim1 trim1_src trim1 1k
 rtrim2 trim2_src trim2 1k
@@ -31,9 +32,9 @@ rtrim3 trim3_src trim3 1k
 
 xpgen hold pre trim0 trim1 trim2 trim3 pulse vdd vss abecol_pgen
 
-* row-driver input as an inverter of 3 um gate, with 20 fF of estimated wire
-xload_p load pulse vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_n load pulse vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* row-driver input as an inverter of 5 um gate, with 20 fF of estimated wire
+xload_p load pulse vdd_bench vdd_bench sg13_lv_pmos w=3.3u l=0.13u ng=1 m=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u
+xload_n load pulse vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1 m=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
 cw_pulse_route pulse vss 20f
 cload load vss 5f
 
@@ -57,7 +58,7 @@ xprecharge bitline pre_b vdd_bench vdd_bench sg13_lv_pmos w=4u l=0.13u ng=1 m=1 
 
 .control
 set num_threads=1
-tran 20p 850n
+tran 20p 1250n
 
 meas tran supply find v(vdd) at=5n
 let half = supply / 2
@@ -66,11 +67,11 @@ let icell_ua = -icell * 1e6
 meas tran supply_avg avg i(vvdd) from=50n to=850n
 let power_uw = -supply_avg * supply * 1e6
 
-let widths = vector(16)
-let drops = vector(16)
+let widths = vector(24)
+let drops = vector(24)
 let ok = 1
 let k = 0
-while k < 16
+while k < 24
   let t0 = k * 50n + 55n
   let t1 = k * 50n + 100n
   let t4 = k * 50n + 55n
@@ -98,6 +99,10 @@ while k < 16
 end
 echo "widths = $&widths"
 
+* code 6 held, the first held cycle follows code 15 and is left out
+let held = widths[17,23]
+let width_spread_ps = (vecmax(held) - vecmin(held)) * 1e3
+
 let steps = vector(15)
 let k = 0
 while k < 15
@@ -117,6 +122,7 @@ let icell_ratio_pct = pulse_ns_code8 * 1e-9 * icell_ua * 1e-6 / (1p * supply) * 
 if ok = 0
   let step_min_pct = -100
   let pulse_ns_code8 = 0
+  let width_spread_ps = 1000
 end
 echo "pulse_ns_code0 = $&pulse_ns_code0"
 echo "pulse_ns_code8 = $&pulse_ns_code8"
@@ -128,5 +134,6 @@ echo "icell_ua = $&icell_ua"
 echo "icell_ratio_pct = $&icell_ratio_pct"
 echo "drops = $&drops"
 echo "power_uw = $&power_uw"
+echo "width_spread_ps = $&width_spread_ps"
 .endc
 .end

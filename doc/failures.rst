@@ -75,6 +75,16 @@ Fixed overheads dominate the width
    The ramp capacitor was resized, and the bench judges the bitline drop that
    a real cell gives rather than I_cell times the width.
 
+Pulse width moved from cycle to cycle in the whole circuit
+   With the same trim code, the whole circuit gave pulses of 1.0 to 3.2 ns in
+   consecutive cycles, while the block alone repeated within 1 ps. The whole-
+   circuit decks had a 1 ns ceiling on the time step and a 1 pC charge
+   tolerance, so the solver stepped across the slow switching of the end-point
+   comparator. The ceiling is now 100 ps, which repeats within 12 ps of a gear
+   run at 20 ps. The comparator's own delay (0.67 ns at tt, 1.29 ns at slow)
+   is what makes the width this sensitive, and it also sets the spread of the
+   untrimmed full scale over the corners.
+
 Comparator and converter
 ------------------------
 
