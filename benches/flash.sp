@@ -207,7 +207,11 @@ echo "count_zero = $&count_zero"
 echo "count_overdrive = $&count_overdrive"
 echo "count_mid = $&count_mid"
 echo "count_full = $&count_full"
-echo "decision_ns = $&decision_ns"
+if decision_ns < 0
+  echo "no decision within the strobe half-clock for 1 mV at tap 16"
+else
+  echo "decision_ns = $&decision_ns"
+end
 echo "overdrive_mv = $&overdrive_mv"
 echo "tap16_error_mv = $&tap_error_mv"
 echo "vin_full_drop_mv = $&vin_full_mv"

@@ -105,6 +105,26 @@ Preamplifier recovered too slowly
    not left saturation (``vin`` reset to VDD) by the strobe. The input pair was
    widened and the loads cut to 55 kohm, for a pole near 0.6 ns.
 
+A 1 mV overdrive resolves the wrong way (open)
+   When a column connects, ``vin`` steps by up to 450 mV and the sixteen
+   reference-side input devices draw charge from the ladder, so tap 16 dips by
+   57 mV and needs about 2.5 ns to recover, while the preamplifier output is
+   still recovering from saturation at the strobe. A 1 mV overdrive at tap 16
+   therefore reads 15 at every corner. Not fixed yet: a faster preamplifier,
+   a stiffer ladder or a later strobe each cost power or timing. The row
+   flash_decision stands in the pending list.
+
+Strobe kickback of 0.65 LSB (open)
+   While the strobe is high, the latch's tail pulls both preamplifier outputs
+   down by about 130 mV, which reaches ``vin`` and the taps through the input
+   devices' gate-drain capacitance. Not fixed yet; the row flash_kickback
+   stands in the pending list.
+
+Mux on-resistance at slow (open)
+   The pass gates reach 6.6 kohm near 0.5 VDD at slow, against 1 kohm. The
+   column still settles to 1 mV in 1.45 ns there, so no count depends on it
+   yet, but the budget of the architecture is not met.
+
 Bitline started at 0 V
    ``.ic`` with ``uic`` on a cap_cmim started the bitline at 0.04 V, because
    the model's inner node starts at zero. The benches no longer use ``uic``.
@@ -121,11 +141,22 @@ Column mux connected with an offset
 Calibration at the bottom of the trim range
    With the mux offset above and the row driver's delay, the whole circuit
    calibrated to code 2 or 3 at tt, although the pulse generator alone sat
-   near mid code. The ramp capacitors of the pulse generator were scaled down
-   by about 11 %, which moves the calibration up by about five codes.
+   near mid code. After the mux and read-stack fixes the pulse was short
+   instead, and calibration ran off the top. The ramp capacitors were resized
+   against whole-circuit runs (now a 9.3 um square and 1.92 um units), and
+   the whole circuit calibrates to code 5 at tt.
 
 Logic and benches
 -----------------
+
+Whole-circuit runs stop on "timestep too small" (open)
+   Some whole-circuit runs stop with "timestep too small": trapezoidal
+   integration at 407 ns and 566 ns of two transfer runs at tt (one of them
+   naming the ``pre`` pin), and gear at 866 ns of the checker at tt, during a
+   column-0 strobe. Gear made it rarer but did not remove it. ngspice also
+   reduces trtol to 1 when XSPICE devices are present, which is one reason
+   the steps are short. Not fixed yet; the rows whose runs stop stand in the
+   pending list.
 
 Phases lost in the co-simulation
    The first timing controller moved its phases with delays inside the

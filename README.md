@@ -35,7 +35,71 @@ What changed from PRIME, and why:
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn yet), from one `make check` run in a
+clean clone of commit c59afbf, whose circuits and benches are the ones in this tree. Each names the
+bench and corner that made it; `signoff/pending` lists every row still open, with its reason.
+
+| Row | Limit | Figure | Bench, corner | Status |
+| --- | --- | --- | --- | --- |
+| count_exact_typical | 0 counts | 1 count | transfer, tt | open |
+| dot_exact_typical | 0 | 10 | transfer, tt | open |
+| count_error_corners | at most 1 count | 1 (tt, slow, sf, fs), 2 (fast) | transfer, every corner | open |
+| count_error_mismatch | at most 1 count | up to 2; 5 of 25 samples stopped on "timestep too small" | transfer, 5 samples a corner | open |
+| calibration_cycles | at most 64 | 43 (11 where code 0 already reads 16) | transfer, every corner | met |
+| calibration_code | 1 to 14 | 5 (tt), 0 with cal_fail (slow), 14 (fast), 2 (sf), 5 (fs) | transfer, every corner | open |
+| checkerboard | 0 cells | 0 (slow, sf), 21 (fs); tt and fast stopped on "timestep too small" | checker, every corner | open |
+| cycle_time | at most 50 ns | 45.2 ns | cycle, slow | met |
+| zero_column | code 0 | 0 (vin 0.6 mV below VDD at the strobe) | leak, fast | met |
+| power | at most 0.40 mW | 0.31 mW | power, tt | met |
+| model_agreement, model_dot_rms | | not built | | open |
+| logic_bench, logic_reset, flow_* | | not built (the calibration's own Icarus test passes 35 of 35 checks) | | open |
+
+Project rows (design review, findings 1 and 4):
+
+| Row | Limit | Figure | Bench, corner | Status |
+| --- | --- | --- | --- | --- |
+| pulse_step | at most 2.2 % | 1.55 to 1.89 % | pgen, every corner | met |
+| pulse_monotonic | above 0 % | 1.43 to 1.89 % | pgen, every corner | met |
+| pulse_full_scale | 2.25 to 2.65 % | 2.46 (tt), 2.85 (slow), 2.40 (fast), 2.64 (sf), 2.37 (fs) | pgen, every corner | open |
+| flash_kickback | at most 0.1 LSB | 0.82 (fast), 0.64 (slow) | flash | open |
+| flash_decision | at most 1.5 ns | no decision for 1 mV (reads 15); the run of commit c59afbf printed -1 for this and was wrongly judged a pass, so the bench now prints no figure | flash, slow | open |
+
+At tt the calibrated transfer has a gain of 33.5 mV per count on column 0 (34.4, 35.6 and 36.2 mV
+on columns 1 to 3), an integral nonlinearity of 0.31 LSB and a bitline floor of 662 mV, all from the
+held bitlines of the transfer bench.
+
+## How it works
+
+Each input-bit cycle is 50 ns, sixteen half-clocks of the 160 MHz clock. The sensor's timing
+controller precharges the read bitlines (`pre`, half-clocks 0 and 1), then raises `hold`. The pulse
+generator then makes one read-wordline pulse whose width is set by `trim`, and every row whose input
+bit is 1 opens for that long. A cell that stores 1 sinks its read current for the width of the pulse,
+so its bitline falls by one packet, and the 1 pF cap_cmim on the bitline holds the result. The mux
+then presents the four columns in turn (half-clocks 4, 7, 10 and 13), resetting `vin` to VDD between
+them, and the flash converter strobes each one (`cmp` in half-clocks 5, 8, 11 and 14). The count is
+the number of its sixteen comparators that fire.
+
+The pulse generator discharges a MIM node with four replicas of the cell's read stack and ends the
+pulse where that node crosses a tap of an rppd divider, so that the packet is set by a ratio of
+capacitors and a resistor ratio rather than by the devices. Its 4-bit trim adds binary-weighted
+capacitor units to the ramp, about 1.8 % of full scale per step. The calibration in `abecol_ctrl`
+writes 1 into every cell, tries code 0, then searches the shortest code at which sixteen open rows
+read 16 on column 0 and keeps one step more.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| `pre`, `hold`, `sel[3:0]`, `cmp` | in | phases from the sensor's timing controller |
+| `x[15:0]` | in | input bits, one per row, launched in half-clock 1 |
+| `wwl[15:0]`, `wd[3:0]`, `we` | in | write port: wordlines on rising clock edges, data on falling edges |
+| `trim[3:0]` | in | pulse-width trim, from the calibration |
+| `therm[15:0]` | out | thermometer code of the column being converted |
+| `VDD`, `VSS` | supply | 1.2 V (1.08 to 1.32 V) |
+
+The whole-circuit benches start from a supply ramped from zero in 1 ns and run ngspice's gear
+integration with a 100 ps ceiling on the step (the reasons are in `doc/failures.rst`). One input-bit
+cycle of the whole circuit (about 1,300 MOSFETs) takes about 3,200 Newton iterations: ngspice's
+`rusage` counted 9,628 transient iterations over the first 150 ns (three cycles) of the `transfer`
+deck at tt, which took 166 s on one core of this machine while CI ran beside it.
 
 ## Running it
 
@@ -58,6 +122,12 @@ All tests, as CI runs them (netlists and logic, the logic's unit test, the measu
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their
 figures in `signoff/pending`, which `make check` prints at the end.
+
+`make check` took 1 h 25 min of wall time on this machine (8 cores) in a clean clone with an empty
+HOME, almost all of it in `signoff run`. The checker bench costs most: 50 input-bit cycles at each
+of five corners, about 50 minutes a run. The 30 transfer runs (five corners, 25 mismatch samples)
+come next, at 10 to 20 minutes each. That run ended in SIGNOFF FAIL only because the pending list of
+its commit lacked the checkerboard row and the planted fault whose run stopped; both are listed now.
 
 ## Layout of the repository
 
