@@ -7,6 +7,7 @@ from abecol.hostlog import MeasureError
 from abecol.report import main
 
 READS = 128
+DISTURB_READS = 16
 
 
 def measure(folder):
@@ -15,8 +16,16 @@ def measure(folder):
     if len(reads) != READS:
         raise MeasureError(f"expected {READS} single-row reads, got {len(reads)}")
     wrong = sum(1 for read in reads if read.count != log.expected_count(read))
+
+    # The disturbing reads run at the longest pulse, so each column must count at least its
+    # stored ones; fewer means a lost cell or a read that did not take place.
+    disturb = [read for read in log.input_reads() if read.x == 0xFFFF]
+    if len(disturb) != DISTURB_READS:
+        raise MeasureError(f"expected {DISTURB_READS} all-rows-open conversions, got {len(disturb)}")
+    short = sum(1 for read in disturb if read.count < log.expected_count(read))
     yield "bit_errors", wrong
     yield "reads", len(reads)
+    yield "disturb_short", short
 
 
 if __name__ == "__main__":

@@ -22,6 +22,7 @@ def last_crossing(time, values, level, start, stop):
 
 def measure(folder):
     log = hostlog.load(os.path.join(folder, "host.log"))
+    log.require_calibration()
     wave = waves.load(os.path.join(folder, "therm.txt"))
     reads = log.input_reads()
     if not reads:

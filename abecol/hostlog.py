@@ -33,6 +33,12 @@ class HostLog:
     dots: list = field(default_factory=list)
     window: int = None
     end_ps: int = None
+    fixed_trim: int = None
+    rotation: int = None
+
+    def require_calibration(self):
+        if self.cal_clocks is None:
+            raise MeasureError("host.log has no calibration record")
 
     def weights_at(self, time_ps):
         """Row weights (bit j is column j) after every write up to time_ps; calibration fills ones."""
@@ -88,6 +94,10 @@ def parse(text):
             log.reads.append(Read(*_ints(rest, number, 6, (10, 10, 16, 16, 16, 10))))
         elif kind == "dot":
             log.dots.append(tuple(_ints(rest, number, 2, (10, 10))))
+        elif kind == "trim":
+            log.fixed_trim, _ = _ints(rest, number, 2, (10, 10))
+        elif kind == "rotation":
+            log.rotation, _ = _ints(rest, number, 2, (10, 10))
         elif kind == "window":
             (log.window,) = _ints(rest, number, 1, (10,))
         elif kind == "end":
@@ -96,8 +106,8 @@ def parse(text):
             raise MeasureError(f"host.log line {number}: unknown record '{kind}'")
     if log.end_ps is None:
         raise MeasureError("host.log has no end record, so the run stopped early")
-    if log.cal_clocks is None:
-        raise MeasureError("host.log has no calibration record")
+    if log.cal_clocks is None and log.fixed_trim is None:
+        raise MeasureError("host.log has neither a calibration nor a fixed trim record")
     return log
 
 

@@ -13,6 +13,7 @@ CYCLES = 8
 
 def measure(folder):
     log = hostlog.load(os.path.join(folder, "host.log"))
+    log.require_calibration()
     wave = waves.load(os.path.join(folder, "supply.txt"))
     if log.window is None:
         raise MeasureError("host.log names no power window")

@@ -36,6 +36,16 @@ module abecol_host (
     logic        valid;
     logic        trim_forced = 1'b0;
     logic [3:0]  trim_value = '0;
+    logic        direct = 1'b0;
+    logic [15:0] ctrl_x, ctrl_wwl;
+    logic [3:0]  ctrl_wd;
+    logic        ctrl_we;
+    logic [15:0] direct_x = '0;
+    logic [15:0] direct_wwl = '0;
+    logic [3:0]  direct_wd = '0;
+    logic        direct_we = 1'b0;
+    logic [2:0]  direct_period;
+    logic        direct_launch, direct_locked;
 
     int half_clock = 15;
     int cycle = -1;
@@ -47,12 +57,32 @@ module abecol_host (
 
     abecol_ctrl ctrl (
         .clk, .rst_n, .pre, .therm, .host_x, .host_wwl, .host_wd, .host_we,
-        .x, .wwl, .wd, .we, .trim (ctrl_trim), .cal_done, .cal_fail
+        .x (ctrl_x), .wwl (ctrl_wwl), .wd (ctrl_wd), .we (ctrl_we), .trim (ctrl_trim), .cal_done, .cal_fail
     );
 
     abecol_compose composer (.clk, .rst_n, .pre, .therm, .start, .dot, .valid);
 
     assign trim = trim_forced ? trim_value : ctrl_trim;
+
+    // Benches that need no calibration hold abecol_ctrl in reset and drive the pins here,
+    // on the same edges as abecol_ctrl once it is calibrated.
+    abecol_phase direct_phase (
+        .clk (clk), .rst_n (direct), .pre, .period (direct_period), .launch (direct_launch),
+        .locked (direct_locked)
+    );
+
+    always @(negedge clk) begin
+        if (direct_launch) direct_x <= host_x;
+        direct_wd <= host_wd;
+        direct_we <= host_we;
+    end
+
+    always @(posedge clk) direct_wwl <= host_wwl;
+
+    assign x   = direct ? direct_x : ctrl_x;
+    assign wwl = direct ? direct_wwl : ctrl_wwl;
+    assign wd  = direct ? direct_wd : ctrl_wd;
+    assign we  = direct ? direct_we : ctrl_we;
 
     initial log_file = $fopen("host.log", "w");
 
@@ -83,7 +113,7 @@ module abecol_host (
         // conversions as the logic samples them: half-clocks 6, 10, 12 and 0
         column = half_clock == 6 ? 0 : half_clock == 10 ? 1 : half_clock == 12 ? 2 :
                  half_clock == 0 ? 3 : -1;
-        if (clk && cal_done && column >= 0)
+        if (clk && (cal_done || direct) && column >= 0)
             $fdisplay(log_file, "read %0d %0d %h %h %h %0d", column == 3 ? cycle - 1 : cycle,
                       column, x_applied, therm, trim, $time);
     end
@@ -103,6 +133,16 @@ module abecol_host (
         #(HALF / 4) rst_n = 1'b1;
         wait (cal_done);
         $fdisplay(log_file, "cal %0d %0d %0d %0d", clocks, ctrl_trim, cal_fail, $time);
+        $fflush(log_file);
+    endtask
+
+    // no calibration: a fixed trim code, abecol_ctrl held in reset
+    task automatic fixed_trim(input logic [3:0] code);
+        rst_n = 1'b0;
+        trim_value = code;
+        trim_forced = 1'b1;
+        direct = 1'b1;
+        $fdisplay(log_file, "trim %0d %0d", code, $time);
         $fflush(log_file);
     endtask
 
@@ -161,28 +201,69 @@ module abecol_host (
         start = 1'b0;
     endtask
 
-    task automatic finish(input int cycles_after);
+    // column 3 of the last input cycle is sampled as the next cycle begins
+    task automatic finish();
+        int last = cycle;
         host_x = '0;
-        repeat (cycles_after * 8) @(posedge clk);
+        wait (cycle == last + 1 && half_clock == 1);
         $fdisplay(log_file, "end %0d", $time);
         $fclose(log_file);
     endtask
 
 `ifdef BENCH_TRANSFER
-    // column j holds 16, 14, 10 and 5 ones; five input bits cover every count from 0 to 16
-    localparam logic [63:0] COLUMNS = {16'h8530, 16'hd2f5, 16'hffed, 16'hffff};
-    localparam logic [79:0] BITS = {16'hffff, 16'hffdf, 16'h1002, 16'h7daf, 16'he1f1};
+    // Right after calibration every cell holds 1, so every column reads 16 and then 15.
+    // Then nested column patterns of 16, 15, 14 and 13 ones: four input bits give each column
+    // four more counts, together 0 to 15, and form one composed product. Mismatch samples
+    // rotate the patterns among the columns by their seed, so that every column meets
+    // every pattern over the samples.
+    localparam logic [63:0] ORDER = 64'h4d82_b6f1_a739_0ec5;
+
+    function automatic int seed_of_run();
+        int file, seed;
+        string line;
+        seed = 0;
+        file = $fopen("run.sp", "r");
+        if (file == 0) return 0;
+        while (!$feof(file)) begin
+            void'($fgets(line, file));
+            if ($sscanf(line, ".option seed=%d", seed) == 1) break;
+        end
+        $fclose(file);
+        return seed;
+    endfunction
 
     initial begin
         logic [63:0] weights;
-        for (int row = 0; row < 16; row++)
-            weights[4 * row +: 4] = {COLUMNS[48 + row], COLUMNS[32 + row], COLUMNS[16 + row], COLUMNS[row]};
+        logic [15:0] bits [4];
+        int rotation, seed, row;
+
+        seed = seed_of_run();
+        rotation = seed % 4;
+        $fdisplay(log_file, "rotation %0d %0d", rotation, seed);
+
+        // pattern k has 16 - k ones: rows ORDER[0] to ORDER[15 - k]
+        weights = '0;
+        for (int rank = 0; rank < 16; rank++) begin
+            row = ORDER[4 * rank +: 4];
+            for (int k = 0; k < 4; k++)
+                if (rank < 16 - k) weights[4 * row + (k + rotation) % 4] = 1'b1;
+        end
+
+        // bit b opens 4b of the thirteen common rows and the three rows outside pattern 3
+        for (int b = 0; b < 4; b++) begin
+            bits[b] = '0;
+            for (int rank = 13; rank < 16; rank++) bits[b][ORDER[4 * rank +: 4]] = 1'b1;
+            for (int step = 0; step < 4 * b; step++) bits[b][ORDER[4 * ((step * 5 + 3 * b) % 13) +: 4]] = 1'b1;
+        end
+
         await_calibration();
+        input_bit(16'hffff, 1'b0);
+        input_bit(16'hf7ff, 1'b0);
         write_weights(weights);
         end_writes();
-        for (int b = 0; b < 5; b++)
-            input_bit(BITS[16 * b +: 16], b == 0);
-        finish(1);
+        for (int b = 0; b < 4; b++)
+            input_bit(bits[b], b == 0);
+        finish();
     end
 `endif
 
@@ -198,29 +279,27 @@ module abecol_host (
             skew = step < 3 ? 500 : -500;
             input_bit(step % 3 == 1 ? 16'h0000 : 16'hffff, 1'b0);
         end
-        finish(1);
+        finish();
     end
 `endif
 
 `ifdef BENCH_LEAK
-    // every weight 0, every row open, longest pulse
+    // columns 0 and 2 hold ones, 1 and 3 zeros, so each zero column is converted right
+    // after a full-scale one; every row open at the longest pulse
     initial begin
-        await_calibration();
-        write_all(4'h0);
+        fixed_trim(4'd15);
+        write_all(4'b0101);
         end_writes();
-        trim_value = 4'd15;
-        trim_forced = 1'b1;
         input_bit(16'hffff, 1'b0);
-        finish(1);
+        finish();
     end
 `endif
 
 `ifdef BENCH_CHECKER
-    // checkerboard and complement, each disturbed by two all-rows-open cycles, read row by row
+    // Checkerboard and complement, each disturbed by two all-rows-open cycles, read row by
+    // row. A 0-or-1 read needs no calibration, so the longest pulse serves.
     initial begin
-        await_calibration();
-        trim_value = 4'd15;
-        trim_forced = 1'b1;
+        fixed_trim(4'd15);
         for (int pattern = 0; pattern < 2; pattern++) begin
             for (int row = 0; row < 16; row++)
                 write_row(row, ((row % 2) == pattern) ? 4'b0101 : 4'b1010);
@@ -230,7 +309,7 @@ module abecol_host (
             for (int row = 0; row < 16; row++)
                 input_bit(16'h1 << row, 1'b0);
         end
-        finish(1);
+        finish();
     end
 `endif
 
@@ -251,7 +330,7 @@ module abecol_host (
             bits = 16'($random(seed));
             input_bit(bits, b % 4 == 0);
         end
-        finish(1);
+        finish();
     end
 `endif
 

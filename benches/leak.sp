@@ -26,7 +26,7 @@ vclk_late clk_late_pin clk_pin 0
 * "timestep too small" in some runs, and 1 pC let the solver step over the pulse
 * generator's slow comparator. The step stays at 100 ps at most for the same reason.
 .option method=gear reltol=1e-3 chgtol=1e-13
-.tran 100p 370n 0 100p uic
+.tran 100p 110n 0 100p uic
 
 .control
 set num_threads=1

@@ -50,7 +50,7 @@ def figures(module, folder):
 
 # transfer
 
-def transfer_bench(tmp_path, gain=0.03, dot_offset=0, miss=None, bow=0.0):
+def transfer_bench(tmp_path, gain=0.03, dot_offset=0, miss=None, bow=0.0, settle_ns=11):
     bench = Bench(tmp_path)
     bench.cycles(16)
     columns = [0xFFFF, 0xFFED, 0xD2F5, 0x8530]
@@ -68,7 +68,7 @@ def transfer_bench(tmp_path, gain=0.03, dot_offset=0, miss=None, bow=0.0):
         for bit, x in enumerate(inputs):
             count = bench.count(x, column)
             start = (11 + bit) * CYCLE_PS * 1e-12
-            held = (times >= start + 11e-9) & (times < start + 49e-9)
+            held = (times >= start + (11e-9 if column < 3 else settle_ns * 1e-9)) & (times < start + 49e-9)
             level[held] = VDD - gain * count - bow * count * (16 - count)
         columns.append(level)
     bench.save("bitlines.txt", ["time", "vdd", "rbl0", "rbl1", "rbl2", "rbl3"],
@@ -86,6 +86,31 @@ def test_transfer_exact(tmp_path):
     assert result["vbl_c0_mv"] == pytest.approx(1e3 * (VDD - 16 * 0.03), abs=0.1)
     assert result["bitline_floor_mv"] == pytest.approx(1e3 * (VDD - 16 * 0.03), abs=0.1)
     assert result["inl_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_transfer_takes_each_bitline_before_its_own_connect(tmp_path):
+    # column 3 settles at 38 ns, after column 0 connects (12.5 ns) but before its own (40.6 ns)
+    result = figures(transfer, transfer_bench(tmp_path, settle_ns=38))
+    assert result["gain_c3_mv"] == pytest.approx(30.0, rel=1e-3)
+    assert result["inl_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_transfer_full_scale_is_the_lowest_count_of_sixteen(tmp_path):
+    assert figures(transfer, transfer_bench(tmp_path))["full_scale_min"] == 16
+    folder = tmp_path / "short"
+    folder.mkdir()
+    log = transfer_bench(folder) / "host.log"
+    # column 0 of the all-ones input reads 15
+    log.write_text(log.read_text().replace("read 15 0 ffff ffff", "read 15 0 ffff 7fff"))
+    assert figures(transfer, folder)["full_scale_min"] == 15
+
+
+def test_transfer_without_calibration_fails(tmp_path):
+    folder = transfer_bench(tmp_path)
+    log = folder / "host.log"
+    log.write_text(log.read_text().replace("cal 44 7 0 325000", "trim 15 0"))
+    with pytest.raises(MeasureError, match="calibration"):
+        figures(transfer, folder)
 
 
 def test_transfer_finds_count_and_dot_errors(tmp_path):
@@ -124,6 +149,18 @@ def test_missing_log_fails(tmp_path):
         hostlog.load(tmp_path / "host.log")
 
 
+def test_fixed_trim_log_and_rotation_are_read(tmp_path):
+    (tmp_path / "host.log").write_text("rotation 2 6\ntrim 15 0\ncycle 0 0\nend 1000\n")
+    log = hostlog.load(tmp_path / "host.log")
+    assert (log.fixed_trim, log.rotation, log.cal_code) == (15, 2, None)
+
+
+def test_log_without_calibration_or_trim_fails(tmp_path):
+    (tmp_path / "host.log").write_text("cycle 0 0\nend 1000\n")
+    with pytest.raises(MeasureError, match="neither"):
+        hostlog.load(tmp_path / "host.log")
+
+
 def test_waves_without_header_fail():
     with pytest.raises(MeasureError, match="header"):
         waves.load(CASES / "no_header_waves.txt")
@@ -141,13 +178,17 @@ def test_missing_column_of_a_cycle_fails(tmp_path):
 
 # checker
 
-def checker_bench(tmp_path, flips=()):
+def checker_bench(tmp_path, flips=(), short=None):
     bench = Bench(tmp_path)
+    bench.lines[0] = "trim 15 0"
     bench.cycles(80)
     cycle = 7
     for pattern in range(2):
         for row in range(16):
             bench.write(row, 0b0101 if row % 2 == pattern else 0b1010, when=cycle * CYCLE_PS)
+        for disturb in range(2):
+            bench.cycle_reads(cycle, 0xFFFF, miss=short if (pattern, disturb) == (1, 1) else None)
+            cycle += 1
         for row in range(16):
             miss = (row % 4, 1 if bench.count(1 << row, row % 4) == 0 else -1) if (pattern, row) in flips else None
             bench.cycle_reads(cycle, 1 << row, miss=miss)
@@ -157,7 +198,15 @@ def checker_bench(tmp_path, flips=()):
 
 
 def test_checker_clean(tmp_path):
-    assert figures(checker, checker_bench(tmp_path)) == {"bit_errors": 0, "reads": 128}
+    assert figures(checker, checker_bench(tmp_path)) == {"bit_errors": 0, "reads": 128, "disturb_short": 0}
+
+
+def test_checker_counts_short_disturbing_reads(tmp_path):
+    result = figures(checker, checker_bench(tmp_path, short=(2, -1)))
+    assert (result["disturb_short"], result["bit_errors"]) == (1, 0)
+    folder = tmp_path / "long"
+    folder.mkdir()
+    assert figures(checker, checker_bench(folder, short=(2, 3)))["disturb_short"] == 0
 
 
 def test_checker_counts_flipped_cells(tmp_path):
@@ -175,13 +224,16 @@ def test_checker_short_run_fails(tmp_path):
 
 # leak
 
-def leak_bench(tmp_path, drops_mv, codes=(0, 0, 0, 0)):
+def leak_bench(tmp_path, drops_mv, codes=(0, 0), weight=0b0101):
     bench = Bench(tmp_path)
+    bench.lines[0] = "trim 15 0"
     bench.cycles(8)
     for row in range(16):
-        bench.write(row, 0)
+        bench.write(row, weight)
     bench.lines.append("input 7 ffff 0")
-    for column, code in enumerate(codes):
+    zero_codes = iter(codes)
+    for column in range(4):
+        code = 16 if (weight >> column) & 1 else next(zero_codes)
         bench.lines.append(f"read 7 {column} ffff {(1 << code) - 1:04x} f {7 * CYCLE_PS + 20000}")
     times = np.arange(0, 420e-9, 0.05e-9)
     vin = np.full_like(times, VDD)
@@ -193,14 +245,21 @@ def leak_bench(tmp_path, drops_mv, codes=(0, 0, 0, 0)):
     return tmp_path
 
 
-def test_leak_picks_worst_drop_either_order(tmp_path):
-    for name, drops in (("a", [1.0, 4.0, 2.0, 0.5]), ("b", [4.0, 1.0, 0.5, 2.0])):
+def test_leak_picks_worst_drop_of_the_zero_columns_either_order(tmp_path):
+    # columns 0 and 2 hold full scale and drop far more; only columns 1 and 3 count
+    for name, drops in (("a", [500.0, 1.0, 500.0, 4.0]), ("b", [500.0, 4.0, 500.0, 1.0])):
         (tmp_path / name).mkdir()
         assert figures(leak, leak_bench(tmp_path / name, drops))["vin_drop_mv"] == pytest.approx(4.0, abs=0.01)
 
 
-def test_leak_reports_highest_code(tmp_path):
-    assert figures(leak, leak_bench(tmp_path, [0, 0, 0, 0], codes=(0, 2, 1, 0)))["code_max"] == 2
+def test_leak_reports_highest_code_of_a_zero_column(tmp_path):
+    result = figures(leak, leak_bench(tmp_path, [0, 0, 0, 0], codes=(0, 2)))
+    assert (result["code_max"], result["full_code_min"]) == (2, 16)
+
+
+def test_leak_without_a_full_column_before_fails(tmp_path):
+    with pytest.raises(MeasureError, match="full-scale"):
+        figures(leak, leak_bench(tmp_path, [0, 0, 0, 0], codes=(0, 0, 0, 0), weight=0))
 
 
 # cycle time

@@ -90,8 +90,7 @@ module ctrl_tb;
         repeat (80) @(posedge clk);
         check($sformatf("done (threshold %0d)", threshold), cal_done === 1'b1);
         check($sformatf("fail flag %0b (threshold %0d)", fail, threshold), cal_fail === fail);
-        if (!fail)
-            check($sformatf("code %0d, got %0d (threshold %0d)", code, trim, threshold), trim == code);
+        check($sformatf("code %0d, got %0d (threshold %0d)", code, trim, threshold), trim == code);
         check($sformatf("%0d clocks within 64 (threshold %0d)", clocks_since_release, threshold),
               clocks_since_release <= 64);
         $display("threshold %0d: trim %0d fail %0b after %0d clocks", threshold, trim, cal_fail,
@@ -134,17 +133,57 @@ module ctrl_tb;
         $display("composed dot %0d (expected %0d)", dot, expected);
     endtask
 
+    // products in the order they complete
+    int dots[$];
+    always @(posedge valid) dots.push_back(dot);
+
+    function automatic logic [15:0] input_bits(input logic [15:0][3:0] pixel, input int b);
+        logic [63:0] flat = pixel;
+        for (int row = 0; row < 16; row++) input_bits[row] = flat[row * 4 + b];
+    endfunction
+
+    // two pixel vectors back to back, least significant bit first, start on each bit 0
+    task automatic compose_pair(input logic [15:0][3:0] first, input logic [15:0][3:0] second,
+                                input logic [15:0][3:0] kernel);
+        int expected [2] = '{0, 0};
+        for (int row = 0; row < 16; row++) begin
+            write_row(row, kernel[row]);
+            expected[0] += first[row] * kernel[row];
+            expected[1] += second[row] * kernel[row];
+        end
+        @(negedge clk);
+        host_we = 1'b0;
+        dots.delete();
+        wait (half_clock == 15);
+        for (int b = 0; b < 8; b++) begin
+            host_x = input_bits(b < 4 ? first : second, b % 4);
+            start = (b % 4 == 0);
+            wait (half_clock == 2);
+            wait (half_clock == 15);
+        end
+        start = 1'b0;
+        host_x = '0;
+        repeat (8) @(posedge clk);
+        check($sformatf("two products back to back, got %0d", dots.size()), dots.size() == 2);
+        for (int v = 0; v < 2 && v < dots.size(); v++) begin
+            check($sformatf("vector %0d: dot %0d, got %0d", v, expected[v], dots[v]), dots[v] == expected[v]);
+            $display("vector %0d: composed dot %0d (expected %0d)", v, dots[v], expected[v]);
+        end
+    endtask
+
     initial begin
         logic [15:0][3:0] pixel;
+        logic [15:0][3:0] other;
         logic [15:0][3:0] kernel;
 
         calibrate(6, 7, 1'b0);
         calibrate(1, 2, 1'b0);
         calibrate(12, 13, 1'b0);
         calibrate(13, 14, 1'b0);
-        calibrate(14, 0, 1'b1);
+        calibrate(14, 15, 1'b1);
+        calibrate(15, 15, 1'b1);
         calibrate(0, 0, 1'b1);
-        calibrate(16, 0, 1'b1);
+        calibrate(16, 15, 1'b1);
 
         shortest = 0;
         for (int row = 0; row < 16; row++) begin
@@ -162,6 +201,22 @@ module ctrl_tb;
             kernel[row] = 4'((row * 5 + 1) % 16);
         end
         compose_check(pixel, kernel);
+
+        // bit order: a lone 1 in bit 0 of one pixel against weight 1 must give 1, not 8
+        for (int row = 0; row < 16; row++) begin
+            pixel[row] = '0;
+            kernel[row] = '0;
+        end
+        pixel[3] = 4'd1;
+        kernel[3] = 4'd1;
+        compose_check(pixel, kernel);
+
+        for (int row = 0; row < 16; row++) begin
+            pixel[row] = 4'((row * 11 + 5) % 16);
+            other[row] = 4'((row * 3 + 8) % 16);
+            kernel[row] = 4'((row * 9 + 2) % 16);
+        end
+        compose_pair(pixel, other, kernel);
 
         $display("ctrl_tb: %0d passed, %0d failed", checks - failures, failures);
         if (failures != 0) $fatal(1, "ctrl_tb failed");
