@@ -22,14 +22,16 @@ vclk_late clk_late_pin clk_pin 0
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_CHECKER.vvp"] delay=100p
 
 .save v(vdd)
-* Gear with a charge tolerance of 0.1 pC: trapezoidal integration stopped on
-* "timestep too small" in some runs, and 1 pC let the solver step over the pulse
-* generator's slow comparator. The step stays at 100 ps at most for the same reason.
-.option method=gear reltol=1e-3 chgtol=1e-13
+* Gear at ngspice's default charge tolerance: at 0.1 pC the solver stepped across the
+* sixteen latches regenerating together and stopped on "timestep too small".
+.option method=gear reltol=1e-3 klu
 .tran 100p 2210n 0 100p uic
 
 .control
 set num_threads=1
+* XSPICE devices would force trtol to 1, which costs half as many time points again;
+* trtol 7 moved no held bitline by more than 1 mV in a transfer run at tt
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

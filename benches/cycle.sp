@@ -22,14 +22,16 @@ vclk_late clk_late_pin 0 pulse(0 {vdd} 0.5n 50p 50p 3.075n 6.25n)
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_CYCLE.vvp"] delay=100p
 
 .save v(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) 
-* Gear with a charge tolerance of 0.1 pC: trapezoidal integration stopped on
-* "timestep too small" in some runs, and 1 pC let the solver step over the pulse
-* generator's slow comparator. The step stays at 100 ps at most for the same reason.
-.option method=gear reltol=1e-3 chgtol=1e-13
+* Gear at ngspice's default charge tolerance: at 0.1 pC the solver stepped across the
+* sixteen latches regenerating together and stopped on "timestep too small".
+.option method=gear reltol=1e-3 klu
 .tran 100p 610n 0 100p uic
 
 .control
 set num_threads=1
+* XSPICE devices would force trtol to 1, which costs half as many time points again;
+* trtol 7 moved no held bitline by more than 1 mV in a transfer run at tt
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
