@@ -3,6 +3,10 @@
 from dataclasses import dataclass, field
 
 
+# the read-wordline pulse starts as half-clock 2 begins
+PULSE_PS = 6250
+
+
 class MeasureError(Exception):
     """A run whose records cannot give the figure."""
 
@@ -49,7 +53,10 @@ class HostLog:
         return weights
 
     def expected_count(self, read):
-        weights = self.weights_at(read.time_ps)
+        """Rows whose input bit and weight bit are both 1 when the cycle's pulse opens them."""
+        if read.cycle not in self.cycle_start_ps:
+            raise MeasureError(f"no start time for cycle {read.cycle}")
+        weights = self.weights_at(self.cycle_start_ps[read.cycle] + PULSE_PS)
         return sum(1 for row in range(16) if (read.x >> row) & 1 and (weights[row] >> read.column) & 1)
 
     def input_reads(self):

@@ -175,12 +175,12 @@ module abecol_host (
         write_rows('1, value);
     endtask
 
-    // rows that share a weight are written together
-    task automatic write_weights(input logic [63:0] weights);
+    // rows that share a weight are written together; rows that already hold `keep` are left
+    task automatic write_weights(input logic [63:0] weights, input int keep = -1);
         for (int value = 0; value < 16; value++) begin
             logic [15:0] rows;
             for (int row = 0; row < 16; row++)
-                rows[row] = weights[4 * row +: 4] == value;
+                rows[row] = weights[4 * row +: 4] == value && value != keep;
             if (rows != 0) write_rows(rows, 4'(value));
         end
     endtask
@@ -259,7 +259,11 @@ module abecol_host (
         await_calibration();
         input_bit(16'hffff, 1'b0);
         input_bit(16'hf7ff, 1'b0);
-        write_weights(weights);
+
+        // new weights only once the last conversion of the cycle before is taken; the
+        // rows of pattern 3 still hold the ones that calibration wrote
+        wait (half_clock == 1);
+        write_weights(weights, 15);
         end_writes();
         for (int b = 0; b < 4; b++)
             input_bit(bits[b], b == 0);

@@ -72,3 +72,107 @@ tested now. A test marked "not yet" is still open and stands in
      - The iteration count of one whole-circuit cycle is measured and the
        benches are held to it; faults are aimed at single-run rows.
      - CI wall time and the iteration count in the README
+
+Review of the first cut
+-----------------------
+
+The first cut was read netlist by netlist and rerun at typical. These are the
+faults found there, with the test that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Column 0 read 11 for 12, 14 for 15 and 15 for 16. The taps dipped
+       57 mV when a column connected, the latch tail kicked ``vin`` by 0.6 to
+       0.8 LSB, and the latch pair added about 5.5 mV of offset behind a
+       preamplifier gain near 2.
+     - Blocks count_exact_typical, dot_exact_typical
+     - FLASH_FIX
+     - ``flash`` bench at every corner (0.1 LSB beyond each tap, after a
+       column at 0 and at 16, both orders), ``slice`` mismatch run, rows
+       flash_kickback and flash_decision
+   * - The drop per count fell from 35.9 mV at count 5 to 33.6 mV at 16, an
+       integral nonlinearity of 0.31 LSB against a typical budget of 0.5.
+     - Blocks count_exact_typical at some counts
+     - INL_FIX
+     - ``transfer`` prints each column's nonlinearity; project rows
+       transfer_inl_typical and transfer_inl_corners
+   * - Calibration saw 16 at code 4 (held bitline 528 mV below VDD), yet at
+       code 5 (538 mV) column 0 read 15 in later cycles: the converter kept a
+       memory of the previous conversion.
+     - Blocks every count row
+     - The converter repair above removes the memory.
+     - ``transfer`` reads sixteen open rows on every column right after
+       calibration and again in the composed product; project rows
+       full_scale_holds and full_scale_holds_mismatch
+   * - The pulse's full scale was 16 % higher at slow than at typical, so
+       slow calibrated to code 0 with ``cal_fail``. The ``pgen`` bench
+       measured a stand-in stack.
+     - Blocks calibration_code, count_error_corners
+     - PGEN_FIX
+     - ``pgen`` bench with the array's cell and row driver at every corner;
+       row calibration_code
+   * - ``q`` of a stored 1 fell to 0.70 V at fs during an all-rows read, and
+       the checkerboard had 21 wrong cells at fs.
+     - Blocks checkerboard
+     - ARRAY_FIX
+     - ``array`` bench margin rows at every corner and in a 20-sample
+       mismatch run at fs; row checkerboard
+   * - One whole-circuit run in five stopped on "timestep too small", every
+       one while the sixteen latches regenerated together.
+     - Voids any row on that run
+     - The decks run at ngspice's default charge tolerance. At 0.1 pC the
+       solver stepped 46 ps across latch nodes moving 12 V/ns. The mismatch
+       sample that stopped at 94.2 ns now runs through.
+     - Every bench at every corner and sample in ``signoff run``
+   * - CI took 85 of its 120 minutes before the extracted core and the model
+       were in.
+     - Landing refused later
+     - CI_FIX
+     - CI wall time and each whole-circuit bench's cycles in the README
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - No run used the extracted array, and nothing checked its DRC or LVS,
+       so a layout that shorts two read bitlines would still pass.
+     - Ships a faulty layout
+     - The core is to be drawn, with a configuration of kind analog (DRC,
+       LVS, a layout fault) and the checker, cycle and mismatch transfer runs
+       on its extraction.
+     - Not built yet; listed in ``signoff/pending``
+   * - The transfer bench never put columns 1 to 3 at high counts, so a
+       column with 8 % too much gain read 9 for 8 in use while every row
+       passed.
+     - Hides a count error at typical
+     - Every column now reads 16 and 15 right after calibration, and nested
+       patterns of 16, 15, 14 and 13 ones give each column four more counts.
+       Mismatch samples rotate the patterns among the columns by their seed.
+     - ``transfer`` at every corner and sample
+   * - The order of the input bits and the cycle that ``start`` marks were
+       not defined.
+     - A product off by a factor of 8
+     - The least significant input bit comes first, and ``start`` marks the
+       cycle that applies bit 0. The last column of a vector is sampled at
+       the first edge of the next cycle and still enters its own product.
+     - ``make rtl-test``: a lone 1 in bit 0 gives 1, and two vectors back to
+       back give both products
+   * - A part whose shortest passing code is 15 would get code 16, which
+       wraps to 0, without ``cal_fail``.
+     - Hides a failed calibration
+     - Already handled: ``cal_fail`` rises whenever the shortest passing
+       code is 14 or more, and the trim then saturates at 15.
+     - ``make rtl-test`` cases with shortest codes 14, 15 and none

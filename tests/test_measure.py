@@ -166,6 +166,17 @@ def test_waves_without_header_fail():
         waves.load(CASES / "no_header_waves.txt")
 
 
+def test_expected_count_takes_the_weights_at_the_pulse(tmp_path):
+    bench = Bench(tmp_path)
+    bench.cycles(8)
+    bench.cycle_reads(7, 0xFFFF)
+    # a write logged after cycle 7's pulse (half-clock 2) does not change what cycle 7 read
+    bench.lines.append(f"write 3 0 {7 * CYCLE_PS + 20000}")
+    bench.close(400000)
+    log = hostlog.load(tmp_path / "host.log")
+    assert [log.expected_count(read) for read in log.input_reads()] == [16, 16, 16, 16]
+
+
 def test_missing_column_of_a_cycle_fails(tmp_path):
     bench = Bench(tmp_path)
     bench.cycles(8)
