@@ -6,6 +6,9 @@ ABECOL flash converter with the column mux, kickback, counts and decision time
 .include spice/abecol_mux.sp
 .include spice/abecol_flash.sp
 
+* the whole-circuit solver settings with the default chgtol, so sixteen latches regenerating at once are resolved
+.option method=gear reltol=1e-3
+
 .param vdd=1.2
 .param lsb={0.0233*vdd}
 .param share=0.77

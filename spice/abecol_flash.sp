@@ -11,95 +11,95 @@ Xstrobe_p1 strobe cmp_n VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=1
 Xstrobe_n1 strobe cmp_n VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * same load, falling edge
 
-* ladder of identical 560 ohm units, one unit per LSB
+* ladder of identical units of about 370 ohm, one unit per LSB, about 16 kohm in all
 * The half units at both ends are two units in parallel, so every tap is a ratio of equal parts.
-Xtop VDD tap1 VSS rppd w=2u l=4.05u b=0 m=2
+Xtop VDD tap1 VSS rppd w=3u l=4.05u b=0 m=2
 * half unit above tap1
-Xladder1 tap1 tap2 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder2 tap2 tap3 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder3 tap3 tap4 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder4 tap4 tap5 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder5 tap5 tap6 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder6 tap6 tap7 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder7 tap7 tap8 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder8 tap8 tap9 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder9 tap9 tap10 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder10 tap10 tap11 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder11 tap11 tap12 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder12 tap12 tap13 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder13 tap13 tap14 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder14 tap14 tap15 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xladder15 tap15 tap16 VSS rppd w=2u l=4.05u b=0
-* one LSB, 2 um wide for ratio matching
-Xbottom1 tap16 bottom1 VSS rppd w=2u l=4.05u b=0
+Xladder1 tap1 tap2 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder2 tap2 tap3 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder3 tap3 tap4 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder4 tap4 tap5 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder5 tap5 tap6 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder6 tap6 tap7 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder7 tap7 tap8 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder8 tap8 tap9 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder9 tap9 tap10 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder10 tap10 tap11 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder11 tap11 tap12 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder12 tap12 tap13 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder13 tap13 tap14 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder14 tap14 tap15 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xladder15 tap15 tap16 VSS rppd w=3u l=4.05u b=0
+* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+Xbottom1 tap16 bottom1 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom2 bottom1 bottom2 VSS rppd w=2u l=4.05u b=0
+Xbottom2 bottom1 bottom2 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom3 bottom2 bottom3 VSS rppd w=2u l=4.05u b=0
+Xbottom3 bottom2 bottom3 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom4 bottom3 bottom4 VSS rppd w=2u l=4.05u b=0
+Xbottom4 bottom3 bottom4 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom5 bottom4 bottom5 VSS rppd w=2u l=4.05u b=0
+Xbottom5 bottom4 bottom5 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom6 bottom5 bottom6 VSS rppd w=2u l=4.05u b=0
+Xbottom6 bottom5 bottom6 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom7 bottom6 bottom7 VSS rppd w=2u l=4.05u b=0
+Xbottom7 bottom6 bottom7 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom8 bottom7 bottom8 VSS rppd w=2u l=4.05u b=0
+Xbottom8 bottom7 bottom8 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom9 bottom8 bottom9 VSS rppd w=2u l=4.05u b=0
+Xbottom9 bottom8 bottom9 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom10 bottom9 bottom10 VSS rppd w=2u l=4.05u b=0
+Xbottom10 bottom9 bottom10 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom11 bottom10 bottom11 VSS rppd w=2u l=4.05u b=0
+Xbottom11 bottom10 bottom11 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom12 bottom11 bottom12 VSS rppd w=2u l=4.05u b=0
+Xbottom12 bottom11 bottom12 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom13 bottom12 bottom13 VSS rppd w=2u l=4.05u b=0
+Xbottom13 bottom12 bottom13 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom14 bottom13 bottom14 VSS rppd w=2u l=4.05u b=0
+Xbottom14 bottom13 bottom14 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom15 bottom14 bottom15 VSS rppd w=2u l=4.05u b=0
+Xbottom15 bottom14 bottom15 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom16 bottom15 bottom16 VSS rppd w=2u l=4.05u b=0
+Xbottom16 bottom15 bottom16 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom17 bottom16 bottom17 VSS rppd w=2u l=4.05u b=0
+Xbottom17 bottom16 bottom17 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom18 bottom17 bottom18 VSS rppd w=2u l=4.05u b=0
+Xbottom18 bottom17 bottom18 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom19 bottom18 bottom19 VSS rppd w=2u l=4.05u b=0
+Xbottom19 bottom18 bottom19 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom20 bottom19 bottom20 VSS rppd w=2u l=4.05u b=0
+Xbottom20 bottom19 bottom20 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom21 bottom20 bottom21 VSS rppd w=2u l=4.05u b=0
+Xbottom21 bottom20 bottom21 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom22 bottom21 bottom22 VSS rppd w=2u l=4.05u b=0
+Xbottom22 bottom21 bottom22 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom23 bottom22 bottom23 VSS rppd w=2u l=4.05u b=0
+Xbottom23 bottom22 bottom23 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom24 bottom23 bottom24 VSS rppd w=2u l=4.05u b=0
+Xbottom24 bottom23 bottom24 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom25 bottom24 bottom25 VSS rppd w=2u l=4.05u b=0
+Xbottom25 bottom24 bottom25 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom26 bottom25 bottom26 VSS rppd w=2u l=4.05u b=0
+Xbottom26 bottom25 bottom26 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom27 bottom26 bottom27 VSS rppd w=2u l=4.05u b=0
+Xbottom27 bottom26 bottom27 VSS rppd w=3u l=4.05u b=0
 * 27.5 units below tap16
-Xbottom28 bottom27 VSS VSS rppd w=2u l=4.05u b=0 m=2
+Xbottom28 bottom27 VSS VSS rppd w=3u l=4.05u b=0 m=2
 * last half unit
 
 * comparators, slice k reads tap k
