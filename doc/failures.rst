@@ -98,7 +98,10 @@ Ladder recovered too slowly
    Sixteen input gates pull the taps down by about 70 mV when ``vin`` steps,
    and a 48 kohm ladder recovers with a 1 ns time constant, so tap 16 was 9 to
    14 mV low at the strobe and count 16 read 15. The ladder was halved to
-   24 kohm, which leaves 2 to 4 mV.
+   24 kohm, which leaves 2 to 4 mV, and later taken to 16 kohm with 3 um
+   units, which leaves 0.3 to 2.6 mV (flash bench, five corners). A 96 fF
+   cap_cmim on each tap made it worse (8.6 mV at typical), because the
+   ladder then recharges the capacitors too.
 
 Preamplifier recovered too slowly
    With 70 kohm loads the output pole sat near 0.9 ns and the preamplifier had
@@ -124,6 +127,27 @@ Mux on-resistance at slow (open)
    The pass gates reach 6.6 kohm near 0.5 VDD at slow, against 1 kohm. The
    column still settles to 1 mV in 1.45 ns there, so no count depends on it
    yet, but the budget of the architecture is not met.
+
+Latch hysteresis of 7 mV
+   The SR latch's NAND inputs loaded ``set_n`` and ``reset_n`` differently
+   depending on the stored state, so each decision moved the next threshold
+   by about 7 mV. This was the converter's memory: at typical, calibration
+   read 16 at a held bitline 528 mV below VDD after a full-scale cycle, while
+   a later cycle at 538 mV read 15 (transfer, tt). Equal inverter buffers on
+   both latch outputs and a NOR latch behind them bring the hysteresis to
+   0.5 mV (slice bench, tt).
+
+Two-stage preamplifier too slow
+   A second resistor-loaded stage meant two saturated stages to recover after
+   the ``vin`` reset, and its larger input pair took the share factor from
+   0.77 to about 0.68. Count 16 read 15 at typical, so it was dropped.
+
+Kickback grows with light preamplifier outputs
+   rhigh loads of the same 55 kohm cut the output nodes' capacitance, which
+   lets 1 mV at tap 16 resolve at typical, but the latch tail's pull on those
+   nodes now reaches ``vin`` as about 1 LSB. Input switches between the
+   preamplifier and the latch cut it to 0.21 LSB, but froze the last of the
+   preamplifier's settling, and 1 mV at tap 16 read 15 at typical.
 
 Bitline started at 0 V
    ``.ic`` with ``uic`` on a cap_cmim started the bitline at 0.04 V, because
