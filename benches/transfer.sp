@@ -29,9 +29,10 @@ vclk_late clk_late_pin clk_pin 0
 
 .control
 set num_threads=1
-* XSPICE devices would force trtol to 1, which costs half as many time points again;
-* trtol 7 moved no held bitline by more than 1 mV in a transfer run at tt
-set xtrtol=7
+* XSPICE devices would force trtol to 1, which costs a third more Newton iterations;
+* trtol 3 is the largest that ran through the latches regenerating (7 stopped on
+* "timestep too small" at a strobe)
+set xtrtol=3
 run
 set wr_singlescale
 set wr_vecnames
