@@ -96,10 +96,12 @@ read 16 on column 0 and keeps one step more.
 | `VDD`, `VSS` | supply | 1.2 V (1.08 to 1.32 V) |
 
 The whole-circuit benches start from a supply ramped from zero in 1 ns and run ngspice's gear
-integration with a 100 ps ceiling on the step (the reasons are in `doc/failures.rst`). One input-bit
-cycle of the whole circuit (about 1,300 MOSFETs) takes about 3,200 Newton iterations: ngspice's
-`rusage` counted 9,628 transient iterations over the first 150 ns (three cycles) of the `transfer`
-deck at tt, which took 166 s on one core of this machine while CI ran beside it.
+integration at its default charge tolerance, with KLU and a 100 ps ceiling on the step. XSPICE
+devices make ngspice cut trtol to 1; the decks set it back to 3, which saves a quarter of the
+Newton iterations and still runs through the sixteen latches regenerating at a strobe, where 7
+stopped on "timestep too small" (the reasons are in `doc/failures.rst`). One input-bit cycle of
+the whole circuit (about 1,350 MOSFETs) takes about 4,000 Newton iterations: ngspice's `rusage`
+counted 12,914 transient iterations over the first 160 ns of the `transfer` deck at tt.
 
 ## Running it
 
@@ -111,7 +113,10 @@ The whole circuit at typical, with the calibration logic running beside the tran
 the calibration code, the count error, the composed dot product's error and the held bitlines:
 
     make all
-    signoff sim signoff/abecol.toml transfer --corner tt
+    signoff sim signoff/abecol.toml transfer --corner tt --samples 0
+
+It takes about 15 minutes on one core. Without `--samples 0` the command also runs the five
+mismatch samples of the typical corner.
 
 The codes read in each conversion are in `build/signoff/abecol.sim.transfer/spec/transfer/tt/host.log`.
 
