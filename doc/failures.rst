@@ -173,14 +173,31 @@ Calibration at the bottom of the trim range
 Logic and benches
 -----------------
 
-Whole-circuit runs stop on "timestep too small" (open)
-   Some whole-circuit runs stop with "timestep too small": trapezoidal
-   integration at 407 ns and 566 ns of two transfer runs at tt (one of them
-   naming the ``pre`` pin), and gear at 866 ns of the checker at tt, during a
-   column-0 strobe. Gear made it rarer but did not remove it. ngspice also
-   reduces trtol to 1 when XSPICE devices are present, which is one reason
-   the steps are short. Not fixed yet; the rows whose runs stop stand in the
-   pending list.
+Whole-circuit runs stopped on "timestep too small"
+   One whole-circuit run in five stopped with "timestep too small", each a
+   few tenths of a nanosecond after a strobe rose, when the sixteen latches
+   regenerate together. The decks ran at a charge tolerance of 0.1 pC to save
+   time, which leaves a femtofarad latch node's error hardly bounded, so the
+   solver stepped 46 ps across nodes moving 12 V/ns. At ngspice's default
+   tolerance (0.01 pC) the mismatch sample that stopped at 94.2 ns runs
+   through (transfer, tt, sample 4). It costs about 1.5 times the time
+   points, and KLU and trtol 3 win most of that back.
+
+trtol 7 stopped at a strobe
+   With XSPICE devices in the deck ngspice cuts trtol to 1. Setting it back
+   to 7 saved a third of the iterations and moved no held bitline by more
+   than 1 mV, but runs with the rebuilt comparator stopped on "timestep too
+   small" 0.4 ns after a strobe (transfer, tt, at 125.4 ns, and at 84.8 ns
+   with 1 fF estimated on every latch node). trtol 3 runs through, so the
+   decks use 3.
+
+Weights written while a cycle was being converted
+   The first version of the new transfer sequence wrote its patterns right
+   after the launch of the last all-ones cycle, while that cycle's columns
+   were still held and converted, so the measurement expected 14 and 13 from
+   columns that had integrated 15. The host now writes only after the last
+   conversion of that cycle is taken, and a count is expected from the
+   weights at the cycle's pulse.
 
 Phases lost in the co-simulation
    The first timing controller moved its phases with delays inside the
