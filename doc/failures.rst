@@ -85,6 +85,57 @@ Pulse width moved from cycle to cycle in the whole circuit
    is what makes the width this sensitive, and it also sets the spread of the
    untrimmed full scale over the corners.
 
+Tap sampled while floating
+   The divider's foot turned off one gate before the sample switch opened, so
+   the tap rose 40 to 50 mV while it was still sampled, and the ramp had to
+   fall about 150 ps further at typical, by an amount set by gate timing. The
+   end point is now a capacitor ratio: the sense node is auto-zeroed during
+   ``pre``, and an offset capacitor stepped by VDD after the reset sets how
+   far the ramp must fall, about 0.35 VDD. No divider or tap remains.
+
+Inverter comparator starved at slow
+   At 1.08 V, -20 C and ss, the auto-zeroed inverter sat in weak inversion
+   and took 0.74 ns against 0.21 ns at typical, which made the full scale
+   16 % higher at slow than at typical. It was replaced by an NMOS stage whose
+   load current is mirrored from a replica read stack, so the stage's speed
+   follows the cell current.
+
+Ramp kicked above VDD
+   The offset step coupled 50 to 85 mV onto the ramp while a weak reset was
+   still fighting it. The reset now releases before the step, so the kick is a
+   fixed capacitor ratio of VDD.
+
+Operating point failed at slow
+   Unused trim units floated behind open transmission gates and the operating
+   point went to NaN. Each idle unit is now held at VDD by a small PMOS.
+
+Wordline edges left a corner residual
+   With a fast end point the packet was 4.8 % short at slow, because a cell
+   loses charge time at its wordline edges and the ramp does not. Eight
+   inverters (about 0.2 ns at typical) now delay the end, and the untrimmed
+   full scale stays within -1.3 % and +1.8 % of typical over the five corners
+   (pgen bench).
+
+Large low-code steps at fast
+   The comparator's delay goes as the square root of the ramp slope, so the
+   step from code 0 to 1 was 2.34 % at fast with 4.4 fF units. The units are
+   now 1.4 um squares, and the largest step is 2.10 % at fast.
+
+The packet still moves with the time step (open)
+   With the whole-circuit settings (gear, reltol 1e-3, trtol 3, default
+   charge tolerance) the code-8 packet moves by 0.3 % between a 100 ps and a
+   500 ps ceiling, but single steps between codes range from 0.5 % to 2.5 %
+   at a 100 ps ceiling, against 1.6 % at 20 ps, because the end snaps to the
+   solver's steps. At 0.1 pC charge tolerance a 500 ps ceiling moved the
+   packet by 19 %. The whole-circuit decks keep the 100 ps ceiling.
+
+Full scale set for the stand-in stack
+   The new ``pgen`` bench reads a real bitcell through the row driver, which
+   gives 2.91 % of VDD per cell at code 8 with the old block, not the 2.46 %
+   of the stand-in stack. The first rebuilt block was centred on 2.45 % and
+   would have calibrated to the top of the trim range, so the ramp capacitor
+   was enlarged from a 3.9 um to a 5.5 um square.
+
 Comparator and converter
 ------------------------
 

@@ -15,7 +15,7 @@ binary SRAM cells.
                 ▲                    ▼                                     │
  hold, pre ─► abecol_pgen     ┌──────────────┐   wbl/wblb[3:0]             │
  trim[3:0] ─┘ (replica ramp,  │ abecol_core   │◄────────────────────────────┘
-               rppd tap end)  │ 16x4 8T cells │
+               MIM ratio end) │ 16x4 8T cells │
                               │ + dummy rows  │  rbl[3:0], 1 pF cap_cmim each,
                               └──────┬───────┘  precharged by pre
  sel[3:0] ─► abecol_mux (vin reset to VDD between columns)
@@ -79,12 +79,15 @@ then presents the four columns in turn (half-clocks 4, 7, 10 and 13), resetting 
 them, and the flash converter strobes each one (`cmp` in half-clocks 5, 8, 11 and 14). The count is
 the number of its sixteen comparators that fire.
 
-The pulse generator discharges a MIM node with four replicas of the cell's read stack and ends the
-pulse where that node crosses a tap of an rppd divider, so that the packet is set by a ratio of
-capacitors and a resistor ratio rather than by the devices. Its 4-bit trim adds binary-weighted
-capacitor units to the ramp, about 1.8 % of full scale per step. The calibration in `abecol_ctrl`
-writes 1 into every cell, tries code 0, then searches the shortest code at which sixteen open rows
-read 16 on column 0 and keeps one step more.
+The pulse generator discharges a MIM ramp with four replicas of the cell's read stack and ends the
+pulse when the ramp has fallen by a fixed share of VDD, about 0.35 VDD, set by the ratio of two MIM
+capacitors on an auto-zeroed sense node. The packet is then set by capacitor ratios and the replica
+current rather than by an inverter threshold. The end-point stage takes its load current from a
+replica stack too, so its delay follows the cell current, and eight inverters after it stand in for
+the charge a cell loses at its wordline edges. Its 4-bit trim adds binary-weighted MIM units to the
+ramp, about 1.6 % of full scale per step at tt. The calibration in `abecol_ctrl` writes 1 into
+every cell, tries code 0, then searches the shortest code at which sixteen open rows read 16 on
+column 0 and keeps one step more.
 
 | Pin | Direction | Function |
 | --- | --- | --- |
