@@ -43,20 +43,46 @@ cwl_wblb wblb VSS 28f ; same on the complement
 vrbl rbl 0 pwl(0 {vdd} 52n {vdd} 53n {vdd/2})
 
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
-.save v(xcell.q) v(wwl) i(vrbl) v(VDD)
+.save v(xcell.q) v(xcell.qb) v(wwl) i(vrbl) v(VDD)
 
 .control
 tran 20p 60n
 let vhalf = 0.5 * v(VDD)[0]
+let v10 = 0.1 * v(VDD)[0]
+let v90 = 0.9 * v(VDD)[0]
+
+* flip at half supply, and settled with both nodes within 10 % of their rails
+let t_w1 = -1
+let t_w0 = -1
+let t_s1 = -1
+let t_s0 = -1
+let t_sb1 = -1
+let t_sb0 = -1
 meas tran t_w1 trig v(wwl) val=$&vhalf rise=1 targ v(xcell.q) val=$&vhalf rise=1
 meas tran t_w0 trig v(wwl) val=$&vhalf rise=2 targ v(xcell.q) val=$&vhalf fall=1
+meas tran t_s1 trig v(wwl) val=$&vhalf rise=1 targ v(xcell.q) val=$&v90 rise=1
+meas tran t_sb1 trig v(wwl) val=$&vhalf rise=1 targ v(xcell.qb) val=$&v10 fall=1
+meas tran t_s0 trig v(wwl) val=$&vhalf rise=2 targ v(xcell.q) val=$&v10 fall=1
+meas tran t_sb0 trig v(wwl) val=$&vhalf rise=2 targ v(xcell.qb) val=$&v90 rise=1
+
+* read current at the precharge level and at the 0.5 VDD floor
+let i_top = 1
+let i_floor = 1
 meas tran i_top avg i(vrbl) from=49n to=51n
 meas tran i_floor avg i(vrbl) from=57n to=59n
-let write_ns = 1e9 * max(t_w1, t_w0)
-let i_cell_ua = -1e6 * i_top
-let i_cell_floor_pct = 100 * i_floor / i_top
-echo "write_ns = $&write_ns"
-echo "i_cell_ua = $&i_cell_ua"
-echo "i_cell_floor_pct = $&i_cell_floor_pct"
+
+let failed = (t_w1 le 0) + (t_w0 le 0) + (t_s1 le 0) + (t_s0 le 0) + (t_sb1 le 0) + (t_sb0 le 0)
+let failed = failed + (i_top ge 0) + (i_floor ge 0)
+echo "failed_measures = $&failed"
+if failed eq 0
+  let write_ns = 1e9 * max(t_w1, t_w0)
+  let write_settle_ns = 1e9 * max(max(t_s1, t_sb1), max(t_s0, t_sb0))
+  let i_cell_ua = -1e6 * i_top
+  let i_cell_floor_pct = 100 * i_floor / i_top
+  echo "write_ns = $&write_ns"
+  echo "write_settle_ns = $&write_settle_ns"
+  echo "i_cell_ua = $&i_cell_ua"
+  echo "i_cell_floor_pct = $&i_cell_floor_pct"
+end
 .endc
 .end
