@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := abecol_bitcell abecol_pgen abecol_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl rtl-test test check signoff clean
+.PHONY: all netlist rtl rtl-test test check signoff clean array-mismatch
 
 all: netlist rtl
 
@@ -57,3 +57,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 clean:
 	rm -rf build
+
+# longer records than CI carries, run by hand and recorded in the README
+array-mismatch: netlist
+	signoff sim signoff/abecol.toml array --corner fs --samples 20 --out build/signoff/array-mismatch

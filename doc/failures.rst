@@ -134,7 +134,8 @@ Full scale set for the stand-in stack
    gives 2.91 % of VDD per cell at code 8 with the old block, not the 2.46 %
    of the stand-in stack. The first rebuilt block was centred on 2.45 % and
    would have calibrated to the top of the trim range, so the ramp capacitor
-   was enlarged from a 3.9 um to a 5.5 um square.
+   was enlarged from a 3.9 um to a 6.3 um square. At 5.5 um and 6 um the
+   whole circuit calibrated to codes 11 and 9 at typical (transfer, tt).
 
 Comparator and converter
 ------------------------
