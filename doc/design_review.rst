@@ -92,14 +92,22 @@ faults found there, with the test that now covers each.
        0.8 LSB, and the latch pair added about 5.5 mV of offset behind a
        preamplifier gain near 2.
      - Blocks count_exact_typical, dot_exact_typical
-     - FLASH_FIX
+     - The SR latch now sits behind equal inverter buffers and is a NOR latch,
+       which took its hysteresis from 7 mV to 0.5 mV, and the ladder is
+       16 kohm. Counts 0 to 16 are exact at typical. Kickback (about 1 LSB),
+       the slice offset (10 mV sigma) and 1 mV at tap 16 at slow are still
+       open and listed.
      - ``flash`` bench at every corner (0.1 LSB beyond each tap, after a
        column at 0 and at 16, both orders), ``slice`` mismatch run, rows
        flash_kickback and flash_decision
    * - The drop per count fell from 35.9 mV at count 5 to 33.6 mV at 16, an
        integral nonlinearity of 0.31 LSB against a typical budget of 0.5.
      - Blocks count_exact_typical at some counts
-     - INL_FIX
+     - Not fixed. The read device leaves saturation as the bitline nears
+       0.7 V and each counted cell refills its read node from the bitline
+       after the pulse, so the drop per count falls from about 36 mV to 34 mV
+       at typical. The counts stay exact at typical with at least 0.17 LSB of
+       margin; the nonlinearity rows are listed as open.
      - ``transfer`` prints each column's nonlinearity; project rows
        transfer_inl_typical and transfer_inl_corners
    * - Calibration saw 16 at code 4 (held bitline 528 mV below VDD), yet at
@@ -114,15 +122,23 @@ faults found there, with the test that now covers each.
        slow calibrated to code 0 with ``cal_fail``. The ``pgen`` bench
        measured a stand-in stack.
      - Blocks calibration_code, count_error_corners
-     - PGEN_FIX
+     - The pulse now ends when the ramp has fallen by a capacitor ratio of
+       VDD, sensed by an auto-zeroed NMOS stage whose load current comes from
+       a replica read stack, and eight inverters stand in for the cell's
+       wordline-edge losses. The untrimmed full scale stays within -1.3 % and
+       +1.8 % of typical over the five corners.
      - ``pgen`` bench with the array's cell and row driver at every corner;
        row calibration_code
    * - ``q`` of a stored 1 fell to 0.70 V at fs during an all-rows read, and
        the checkerboard had 21 wrong cells at fs.
      - Blocks checkerboard
-     - ARRAY_FIX
-     - ``array`` bench margin rows at every corner and in a 20-sample
-       mismatch run at fs; row checkerboard
+     - No change was needed in the cell. The dip lasts about 0.4 ns and
+       leaves at least 216 mV to the switching point at every corner and
+       180 mV in mismatch samples at sf. The block benches did not reproduce
+       the fs errors, which came from the whole-circuit run of the first cut.
+     - ``array`` bench rows cell_read_margin at every corner and
+       cell_read_margin_mismatch in five samples at fs (20 samples with
+       ``make array-mismatch``); row checkerboard
    * - One whole-circuit run in five stopped on "timestep too small", every
        one while the sixteen latches regenerated together.
      - Voids any row on that run
@@ -133,7 +149,9 @@ faults found there, with the test that now covers each.
    * - CI took 85 of its 120 minutes before the extracted core and the model
        were in.
      - Landing refused later
-     - CI_FIX
+     - The checker and leak benches need no calibration and run at a fixed
+       code, the transfer writes its patterns in four row groups, every bench
+       ends after its last conversion, and the decks use KLU and trtol 3.
      - CI wall time and each whole-circuit bench's cycles in the README
 
 Second review of the plan

@@ -44,6 +44,18 @@ Row drivers too slow after slimming
    3u/6u buffer of the shared enable) gave 134 ps edges at slow. Wider NAND2s,
    a 4u/12u wordline inverter and a 10u/20u enable buffer give 65 to 75 ps.
 
+Checkerboard errors at fs in the first cut
+   The first cut's checker run had 21 wrong cells at fs. The ``array`` bench,
+   which writes the checkerboard and its complement row by row with the whole
+   circuit's timing and reads all rows at the longest pulse, finds no
+   mis-write and no flip at any corner or in 20 mismatch samples at fs, and a
+   stand-alone read path (pulse generator, rows, core, mux, converter) read
+   every cell right at fs. The lowest ``q`` of a stored 1 stays at least
+   216 mV above the inverter's switching point. The errors therefore came
+   from the whole-circuit run of that commit, whose converter had a 7 mV
+   hysteresis and whose solver settings stopped runs; the rebuilt whole
+   circuit's checker result is in the README.
+
 Pulse generator
 ---------------
 
@@ -224,6 +236,10 @@ Calibration at the bottom of the trim range
 
 Logic and benches
 -----------------
+
+A comparison inside a function argument
+   ngspice rejects ``max(a lt b, c gt d)`` with "no function as max with that
+   arity". The benches write ``(a lt b) | (c gt d)`` instead.
 
 Whole-circuit runs stopped on "timestep too small"
    One whole-circuit run in five stopped with "timestep too small", each a
