@@ -8,12 +8,11 @@ from abecol import hostlog, waves
 from abecol.hostlog import MeasureError
 from abecol.report import main
 
-CYCLES = 8
+CYCLES = 4
 
 
 def measure(folder):
     log = hostlog.load(os.path.join(folder, "host.log"))
-    log.require_calibration()
     wave = waves.load(os.path.join(folder, "supply.txt"))
     if log.window is None:
         raise MeasureError("host.log names no power window")

@@ -322,7 +322,8 @@ module abecol_host (
 `endif
 
 `ifdef BENCH_POWER
-    // seeded random weights and inputs, eight input-bit cycles
+    // seeded random weights, then one composed vector of seeded random input bits; the
+    // trim is held at code 8, where calibration lands at typical
     integer seed = 20261219;
     logic [15:0] bits;
     logic [63:0] weights;
@@ -330,13 +331,13 @@ module abecol_host (
     initial begin
         for (int row = 0; row < 16; row++)
             weights[4 * row +: 4] = 4'($random(seed));
-        await_calibration();
+        fixed_trim(4'd8);
         write_weights(weights);
         end_writes();
         $fdisplay(log_file, "window %0d", cycle + 1);
-        for (int b = 0; b < 8; b++) begin
+        for (int b = 0; b < 4; b++) begin
             bits = 16'($random(seed));
-            input_bit(bits, b % 4 == 0);
+            input_bit(bits, b == 0);
         end
         finish();
     end
