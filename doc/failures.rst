@@ -213,6 +213,23 @@ Kickback grows with light preamplifier outputs
    preamplifier and the latch cut it to 0.21 LSB, but froze the last of the
    preamplifier's settling, and 1 mV at tap 16 read 15 at typical.
 
+Auto-zeroed comparator remembered the previous column (attempt, not kept)
+   A slice with 27 fF input capacitors auto-zeroed after each strobe, a PMOS
+   preamplifier and a PMOS StrongARM (43 MOSFETs) cut the kickback to 0.3 to
+   0.55 LSB, but its auto-zero loop (about 1.5 ns) did not settle in the 2 ns
+   window, so an input 0.1 LSB beside a tap read one low after a full-scale
+   column and one high after a zero column: 29 of 64 wrong at typical, 32 at
+   slow. Its offset was still 11.2 mV sigma, because the latch's offset is
+   divided by only about 1.35. The slice stays as it was.
+
+Latch decisions and the time step
+   In a single-slice bench at ngspice's default trtol with a 100 ps ceiling
+   the solver stepped 40 to 80 ps across a StrongARM's regeneration, and a
+   25 mV preamplifier difference resolved the wrong way; trtol 1 gave the
+   result of a 10 ps ceiling. The whole-circuit decks run at trtol 3, where
+   every count at typical came out exact in four transfer runs, but a
+   decision near a tap has not been compared against trtol 1 there.
+
 Bitline started at 0 V
    ``.ic`` with ``uic`` on a cap_cmim started the bitline at 0.04 V, because
    the model's inner node starts at zero. The benches no longer use ``uic``.
