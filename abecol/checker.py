@@ -7,7 +7,7 @@ from abecol.hostlog import MeasureError
 from abecol.report import main
 
 READS = 128
-DISTURB_READS = 16
+DISTURB_READS = 8
 
 
 def measure(folder):

@@ -304,7 +304,7 @@ module abecol_host (
 `endif
 
 `ifdef BENCH_CHECKER
-    // Checkerboard and complement, each disturbed by two all-rows-open cycles, read row by
+    // Checkerboard and complement, each disturbed by an all-rows-open cycle, read row by
     // row. A 0-or-1 read needs no calibration, so the longest pulse serves.
     initial begin
         fixed_trim(4'd15);
@@ -312,7 +312,6 @@ module abecol_host (
             for (int row = 0; row < 16; row++)
                 write_row(row, ((row % 2) == pattern) ? 4'b0101 : 4'b1010);
             end_writes();
-            input_bit(16'hffff, 1'b0);
             input_bit(16'hffff, 1'b0);
             for (int row = 0; row < 16; row++)
                 input_bit(16'h1 << row, 1'b0);

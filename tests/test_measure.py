@@ -197,9 +197,8 @@ def checker_bench(tmp_path, flips=(), short=None):
     for pattern in range(2):
         for row in range(16):
             bench.write(row, 0b0101 if row % 2 == pattern else 0b1010, when=cycle * CYCLE_PS)
-        for disturb in range(2):
-            bench.cycle_reads(cycle, 0xFFFF, miss=short if (pattern, disturb) == (1, 1) else None)
-            cycle += 1
+        bench.cycle_reads(cycle, 0xFFFF, miss=short if pattern == 1 else None)
+        cycle += 1
         for row in range(16):
             miss = (row % 4, 1 if bench.count(1 << row, row % 4) == 0 else -1) if (pattern, row) in flips else None
             bench.cycle_reads(cycle, 1 << row, miss=miss)
