@@ -260,17 +260,14 @@ module abecol_host (
         input_bit(16'hffff, 1'b0);
         input_bit(16'hf7ff, 1'b0);
 
-        // The patterns are written while the all-ones cycle is held and converted, after its
-        // pulse: a written cell only turns its read device off, which the held bitline does
-        // not see. The rows of pattern 3 keep the ones that calibration wrote.
-        fork
-            begin
-                write_weights(weights, 15);
-                end_writes();
-            end
-            for (int b = 0; b < 4; b++)
-                input_bit(bits[b], b == 0);
-        join
+        // New weights only once the last conversion of the cycle before is taken: a cell
+        // written while its bitline is held puts up to 2 mV of channel charge on it. The
+        // rows of pattern 3 keep the ones that calibration wrote.
+        wait (half_clock == 1);
+        write_weights(weights, 15);
+        end_writes();
+        for (int b = 0; b < 4; b++)
+            input_bit(bits[b], b == 0);
         finish();
     end
 `endif

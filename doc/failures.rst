@@ -282,7 +282,10 @@ Weights written while a cycle was being converted
    were still held and converted, so the measurement expected 14 and 13 from
    columns that had integrated 15. The host now writes only after the last
    conversion of that cycle is taken, and a count is expected from the
-   weights at the cycle's pulse.
+   weights at the cycle's pulse. A later trial that wrote during the held
+   cycle to save one cycle of simulation showed why: each written cell's read
+   device put its channel charge on the held bitline, and the columns
+   converted after the writes read 0.9 to 1.8 mV lower (transfer, tt).
 
 Phases lost in the co-simulation
    The first timing controller moved its phases with delays inside the
