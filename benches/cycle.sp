@@ -14,8 +14,7 @@ ABECOL cycle time: full scale, zero and full scale back to back with the phases 
 .include spice/abecol.sp
 .include benches/rig.sp
 
-* the clock 0.5 ns early and 0.5 ns late, for the timing controller's skewed phases; these
-* stay pulses, because the phase counters need the early clock's first edge to be a rise
+* the clock 0.5 ns early and 0.5 ns late, for the timing controller's skewed phases
 vclk_early clk_early_pin 0 pulse(0 {vdd} 5.75n 50p 50p 3.075n 6.25n)
 vclk_late clk_late_pin 0 pulse(0 {vdd} 0.5n 50p 50p 3.075n 6.25n)
 
