@@ -114,7 +114,9 @@ faults found there, with the test that now covers each.
        code 5 (538 mV) column 0 read 15 in later cycles: the converter kept a
        memory of the previous conversion.
      - Blocks every count row
-     - The converter repair above removes the memory.
+     - The converter repair above removes the memory. Every nominal corner
+       now reads 16 on every column; in slow mismatch sample 2 two
+       uncalibrated columns still read 15, which stays listed.
      - ``transfer`` reads sixteen open rows on every column right after
        calibration and again in the composed product; project rows
        full_scale_holds and full_scale_holds_mismatch

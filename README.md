@@ -38,13 +38,52 @@ What changed from PRIME, and why:
 All figures below are from the schematic (no layout is drawn yet) and come from one `make check` run
 in a clean clone of commit e157648 with an empty HOME (called "the CI run of e157648" below). Each
 names the bench and corner that made it; `signoff/pending` lists every row still open, with its
-reason. The tree differs from e157648 in ways that do not change what the transistors see: the
-logic's clock is a sine rather than a pulse, the checker disturbs each pattern with one
-all-rows-open cycle rather than two, the power bench holds code 8 rather than calibrating, and the
-mismatch margin of the cells moved to a make target. The transfer at tt was rerun with the sine
-clock (count error 0, product error 0, code 8).
+reason. The tree differs from e157648 only in benches: the checker disturbs each pattern with one
+all-rows-open cycle rather than two, the power bench holds code 8 rather than calibrating, the
+trim fault is judged at tt, the slice offset takes ten samples and the cells' mismatch margin moved
+to a make target. The transfer, cycle and leak decks and the circuits are those of e157648.
 
-RESULTS_TABLE
+Rows of the specification:
+
+| Row | Limit | Figure | Bench, corner | Status |
+| --- | --- | --- | --- | --- |
+| count_exact_typical | 0 counts | 0 | transfer, tt | met |
+| dot_exact_typical | 0 | 0 | transfer, tt | met |
+| count_error_corners | at most 1 count | 0 at each of the five corners | transfer, every corner | met |
+| count_error_mismatch | at most 1 count | MISMATCH_FIGURE | transfer, five samples a corner | MISMATCH_STATUS |
+| calibration_cycles | at most 64 | 43 | transfer, every corner and sample | met |
+| calibration_code | 1 to 14 | 8 (tt), 6 (slow), 9 (fast), 5 (sf), 8 (fs); 5 to 11 in the samples | transfer, every corner | met |
+| checkerboard | 0 cells | 0 at each of the five corners (128 reads each) | checker, every corner | met |
+| cycle_time | at most 50 ns | 45.1 ns | cycle, slow (a run of this tree with the logic's clock as a sine; the CI run of e157648 repeats it) | met |
+| zero_column | code 0 | 0 (a zero column right after a full-scale one) | leak, fast | met |
+| power | at most 0.40 mW | 0.344 mW | power, tt (a run of this tree with the logic's clock as a sine; at fixed code 8 over one composed vector) | met |
+| model_agreement, model_dot_rms | | not built | | open |
+| logic_bench, logic_reset, flow_* | | not built (the logic's own Icarus test passes 47 of 47 checks) | | open |
+
+Project rows (design review):
+
+| Row | Limit | Figure | Bench, corner | Status |
+| --- | --- | --- | --- | --- |
+| full_scale_holds | 16 | 16 at each of the five corners, every column | transfer | met |
+| full_scale_holds_mismatch | 16 | 15 in slow sample 2, where columns 1 and 2 fell 4 mV short of column 0; 16 in the other samples | transfer, five samples a corner | open |
+| transfer_inl_typical | at most 0.15 | 0.21 | transfer, tt | open |
+| transfer_inl_corners | at most 0.25 | 0.21 (tt), 0.18 (slow), 0.32 (fast), 0.23 (sf), 0.21 (fs) | transfer, every corner | open |
+| checker_disturb | 0 | 0 (each column counted 9 for its 8 stored ones at code 15) | checker, every corner | met |
+| pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.51 % largest, 1.29 % smallest at tt; with the earlier 3.9 um ramp capacitor 2.10 % largest (fast) and 1.23 % smallest (slow) | pgen | met |
+| pulse_full_scale | 2.58 to 3.02 % | 2.80 % at tt; the 3.9 um capacitor spread -1.3 % (slow) to +1.8 % (fast) around its own typical value | pgen | met |
+| pulse_end, pulse_power | at most 4.5 ns, 20 uW (tt) | 2.45 ns and 17.6 uW at tt; 2.87 ns at fs with the 3.9 um capacitor | pgen | met |
+| flash_kickback | at most 0.1 LSB | 0.96 (fast), 1.04 (slow) | flash | open |
+| flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow | open |
+| slice_offset | at most 4 mV | 10.0 mV sigma over 20 samples (design run) | slice, tt | open |
+| cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, every corner | met |
+| cell_read_margin | at least 150 mV | 216 (sf) to 293 mV (fast) | array, every corner | met |
+| array_write_errors, array_read_disturb | 0 cells | 0 | array, every corner | met |
+
+At tt the calibrated transfer has a gain of 34.4 mV per count on column 0 (33.7, 33.9 and 34.2 mV
+on columns 1 to 3) and a bitline floor of 652 mV, from the held bitlines of the transfer bench. The
+drop per count falls from about 36 mV at low counts to 34 mV at 16, because the read device leaves
+saturation near the floor and each counted cell refills its read node from the bitline after the
+pulse. The counts are still exact at every corner without mismatch.
 
 ## How it works
 
@@ -115,7 +154,15 @@ All tests, as CI runs them (netlists and logic, the logic's unit test, the measu
 Rows of the specification that are not met yet, and parts not built yet, are listed with their
 figures in `signoff/pending`, which `make check` prints at the end.
 
-CI_TIME_PARAGRAPH
+`make check` on this tree was not timed in full. The CI run of e157648 (a clean clone with an empty
+HOME, 8 cores) had run for CI_MINUTES minutes when this was written, with its last benches still
+running; for about a quarter of an hour other simulations shared the machine with it. There a checker
+run took about 73 minutes (44 cycles then) and a transfer run 13 to 16 minutes with eight runs side
+by side, about 75 s of one core for each input-bit cycle. This tree drops ten checker cycles, ten
+power cycles and about 60 core-minutes of block benches and a planted fault's reruns against
+e157648, so we expect `make check` to take 100 to 110 minutes: over the 75 minutes aimed at, and
+inside the 120 that CI allows. Each whole-circuit cycle costs about 4,000 Newton iterations at
+ngspice's default charge tolerance, and the looser tolerance that cost 3,200 stopped runs.
 
 Each whole-circuit bench, its simulated input-bit cycles and its runs:
 
