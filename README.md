@@ -35,10 +35,10 @@ What changed from PRIME, and why:
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet) and come from one `make check` run
-in a clean clone of commit e157648 with an empty HOME (called "the CI run of e157648" below). Each
-names the bench and corner that made it; `signoff/pending` lists every row still open, with its
-reason. The tree differs from e157648 only in benches: the checker disturbs each pattern with one
+All figures below are from the schematic (no layout is drawn yet). Unless a row names another run,
+they come from one `make check` run in a clean clone of commit e157648 with an empty HOME (called
+"the CI run of e157648" below); the block rows come from design runs of the committed block benches,
+one run a corner, which CI repeats. `signoff/pending` lists every row still open, with its reason. The tree differs from e157648 only in benches: the checker disturbs each pattern with one
 all-rows-open cycle rather than two, the power bench holds code 8 rather than calibrating, the
 trim fault is judged at tt, the slice offset takes ten samples and the cells' mismatch margin moved
 to a make target. The transfer, cycle and leak decks and the circuits are those of e157648.
@@ -50,7 +50,7 @@ Rows of the specification:
 | count_exact_typical | 0 counts | 0 | transfer, tt | met |
 | dot_exact_typical | 0 | 0 | transfer, tt | met |
 | count_error_corners | at most 1 count | 0 at each of the five corners | transfer, every corner | met |
-| count_error_mismatch | at most 1 count | MISMATCH_FIGURE | transfer, five samples a corner | MISMATCH_STATUS |
+| count_error_mismatch | at most 1 count | 2 in fs sample 1 (15 for 13, calibrated to code 11); 1 at most in the other samples finished when this was written (tt, slow, fast, sf all five, fs 2) | transfer, five samples a corner | open |
 | calibration_cycles | at most 64 | 43 | transfer, every corner and sample | met |
 | calibration_code | 1 to 14 | 8 (tt), 6 (slow), 9 (fast), 5 (sf), 8 (fs); 5 to 11 in the samples | transfer, every corner | met |
 | checkerboard | 0 cells | 0 at each of the five corners (128 reads each) | checker, every corner | met |
@@ -69,15 +69,15 @@ Project rows (design review):
 | transfer_inl_typical | at most 0.15 | 0.21 | transfer, tt | open |
 | transfer_inl_corners | at most 0.25 | 0.21 (tt), 0.18 (slow), 0.32 (fast), 0.23 (sf), 0.21 (fs) | transfer, every corner | open |
 | checker_disturb | 0 | 0 (each column counted 9 for its 8 stored ones at code 15) | checker, every corner | met |
-| pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.51 % largest, 1.29 % smallest at tt; with the earlier 3.9 um ramp capacitor 2.10 % largest (fast) and 1.23 % smallest (slow) | pgen | met |
-| pulse_full_scale | 2.58 to 3.02 % | 2.80 % at tt; the 3.9 um capacitor spread -1.3 % (slow) to +1.8 % (fast) around its own typical value | pgen | met |
-| pulse_end, pulse_power | at most 4.5 ns, 20 uW (tt) | 2.45 ns and 17.6 uW at tt; 2.87 ns at fs with the 3.9 um capacitor | pgen | met |
-| flash_kickback | at most 0.1 LSB | 0.96 (fast), 1.04 (slow) | flash | open |
-| flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow | open |
+| pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.51 % largest, 1.29 % smallest at tt; with the earlier 3.9 um ramp capacitor 2.10 % largest (fast) and 1.23 % smallest (slow) | pgen, design runs | met |
+| pulse_full_scale | 2.58 to 3.02 % | 2.80 % at tt; the 3.9 um capacitor spread -1.3 % (slow) to +1.8 % (fast) around its own typical value | pgen, design runs | met |
+| pulse_end, pulse_power | at most 4.5 ns, 20 uW (tt) | 2.45 ns and 17.6 uW at tt; 2.87 ns at fs with the 3.9 um capacitor | pgen, design runs | met |
+| flash_kickback | at most 0.1 LSB | 0.96 (fast), 1.04 (slow) | flash, design runs | open |
+| flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow, design run | open |
 | slice_offset | at most 4 mV | 10.0 mV sigma over 20 samples (design run) | slice, tt | open |
-| cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, every corner | met |
-| cell_read_margin | at least 150 mV | 216 (sf) to 293 mV (fast) | array, every corner | met |
-| array_write_errors, array_read_disturb | 0 cells | 0 | array, every corner | met |
+| cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, design runs at every corner | met |
+| cell_read_margin | at least 150 mV | 216 (sf) to 293 mV (fast) | array, design runs at every corner | met |
+| array_write_errors, array_read_disturb | 0 cells | 0 | array, design runs at every corner | met |
 
 At tt the calibrated transfer has a gain of 34.4 mV per count on column 0 (33.7, 33.9 and 34.2 mV
 on columns 1 to 3) and a bitline floor of 652 mV, from the held bitlines of the transfer bench. The
@@ -155,8 +155,9 @@ Rows of the specification that are not met yet, and parts not built yet, are lis
 figures in `signoff/pending`, which `make check` prints at the end.
 
 `make check` on this tree was not timed in full. The CI run of e157648 (a clean clone with an empty
-HOME, 8 cores) had run for CI_MINUTES minutes when this was written, with its last benches still
-running; for about a quarter of an hour other simulations shared the machine with it. There a checker
+HOME, 8 cores) had run for 125 minutes when this was written, with three mismatch samples and the block
+benches still running, and other simulations had taken about 140 core-minutes of the machine beside
+it. There a checker
 run took about 73 minutes (44 cycles then) and a transfer run 13 to 16 minutes with eight runs side
 by side, about 75 s of one core for each input-bit cycle. This tree drops ten checker cycles, ten
 power cycles and about 60 core-minutes of block benches and a planted fault's reruns against
