@@ -69,8 +69,8 @@ Project rows (design review):
 | transfer_inl_typical | at most 0.15 | 0.21 | transfer, tt | open |
 | transfer_inl_corners | at most 0.25 | 0.21 (tt), 0.18 (slow), 0.32 (fast), 0.23 (sf), 0.21 (fs) | transfer, every corner | open |
 | checker_disturb | 0 | 0 (each column counted 9 for its 8 stored ones at code 15) | checker, every corner | met |
-| pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.51 % largest, 1.29 % smallest at tt; with the earlier 3.9 um ramp capacitor 2.10 % largest (fast) and 1.23 % smallest (slow) | pgen, design runs | met |
-| pulse_full_scale | 2.58 to 3.02 % | 2.80 % at tt; the 3.9 um capacitor spread -1.3 % (slow) to +1.8 % (fast) around its own typical value | pgen, design runs | met |
+| pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.51 % largest, 1.29 % smallest at tt, 1.38 % largest at slow; with the earlier 3.9 um ramp capacitor 2.10 % largest (fast) and 1.23 % smallest (slow) | pgen, design runs | met |
+| pulse_full_scale | 2.58 to 3.02 % | 2.80 % at tt and 2.78 % at slow (the CI run of e157648, whose pgen runs at fast, sf and fs were still going); the 3.9 um capacitor spread -1.3 % (slow) to +1.8 % (fast) around its own typical value | pgen, design runs | met |
 | pulse_end, pulse_power | at most 4.5 ns, 20 uW (tt) | 2.45 ns and 17.6 uW at tt; 2.87 ns at fs with the 3.9 um capacitor | pgen, design runs | met |
 | flash_kickback | at most 0.1 LSB | 0.96 (fast), 1.04 (slow) | flash, design runs | open |
 | flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow, design run | open |
