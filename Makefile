@@ -8,11 +8,23 @@ PYTHON ?= python3
 LEAVES := abecol_bitcell abecol_pgen abecol_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl rtl-test test check signoff clean array-mismatch
+.PHONY: all netlist layout rtl rtl-test test check signoff clean array-mismatch
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
+
+# drawn core, written by Magic in batch into build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+
+layout: build/layout/abecol_core.gds
+
+build/layout/abecol_core.gds: $(LAYOUT_TCL)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/abecol_core.tcl > magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
+	@! grep -q "illegal\|rror" build/layout/magic.log || { grep "illegal\|rror" build/layout/magic.log >&2; exit 1; }
 
 # logic: one bench-side host per whole-circuit bench, each with its own sequence
 RTL := rtl/abecol_phase.sv rtl/abecol_ctrl.sv rtl/abecol_compose.sv

@@ -107,51 +107,4 @@ XC1 rbl1 VSS cap_cmim w=25.8u l=25.8u
 XC2 rbl2 VSS cap_cmim w=25.8u l=25.8u
 XC3 rbl3 VSS cap_cmim w=25.8u l=25.8u
 
-* estimated wire loads at 0.2 fF/um: bitlines 18 rows of about 6 um plus 30 um to the capacitor, wordlines 4 columns of about 12 um
-cw_rbl0 rbl0 VSS 28f
-cw_rbl1 rbl1 VSS 28f
-cw_rbl2 rbl2 VSS 28f
-cw_rbl3 rbl3 VSS 28f
-cw_wbl0 wbl0 VSS 22f
-cw_wblb0 wblb0 VSS 22f
-cw_wbl1 wbl1 VSS 22f
-cw_wblb1 wblb1 VSS 22f
-cw_wbl2 wbl2 VSS 22f
-cw_wblb2 wblb2 VSS 22f
-cw_wbl3 wbl3 VSS 22f
-cw_wblb3 wblb3 VSS 22f
-cw_rwl0 rwl0 VSS 10f
-cw_rwl1 rwl1 VSS 10f
-cw_rwl2 rwl2 VSS 10f
-cw_rwl3 rwl3 VSS 10f
-cw_rwl4 rwl4 VSS 10f
-cw_rwl5 rwl5 VSS 10f
-cw_rwl6 rwl6 VSS 10f
-cw_rwl7 rwl7 VSS 10f
-cw_rwl8 rwl8 VSS 10f
-cw_rwl9 rwl9 VSS 10f
-cw_rwl10 rwl10 VSS 10f
-cw_rwl11 rwl11 VSS 10f
-cw_rwl12 rwl12 VSS 10f
-cw_rwl13 rwl13 VSS 10f
-cw_rwl14 rwl14 VSS 10f
-cw_rwl15 rwl15 VSS 10f
-cw_wwl0 wwl0 VSS 10f
-cw_wwl1 wwl1 VSS 10f
-cw_wwl2 wwl2 VSS 10f
-cw_wwl3 wwl3 VSS 10f
-cw_wwl4 wwl4 VSS 10f
-cw_wwl5 wwl5 VSS 10f
-cw_wwl6 wwl6 VSS 10f
-cw_wwl7 wwl7 VSS 10f
-cw_wwl8 wwl8 VSS 10f
-cw_wwl9 wwl9 VSS 10f
-cw_wwl10 wwl10 VSS 10f
-cw_wwl11 wwl11 VSS 10f
-cw_wwl12 wwl12 VSS 10f
-cw_wwl13 wwl13 VSS 10f
-cw_wwl14 wwl14 VSS 10f
-cw_wwl15 wwl15 VSS 10f
-cw_pre_b pre_b VSS 10f
-
 .ends abecol_core
