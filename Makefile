@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := abecol_bitcell abecol_pgen abecol_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout rtl rtl-test test check signoff clean array-mismatch
+.PHONY: all netlist layout layout-png rtl rtl-test test check signoff clean array-mismatch
 
 all: netlist rtl layout
 
@@ -25,6 +25,10 @@ build/layout/abecol_core.gds: $(LAYOUT_TCL)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/abecol_core.tcl > magic.log 2>&1
 	@test -s $@ || { echo "Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
 	@! grep -q "illegal\|rror" build/layout/magic.log || { grep "illegal\|rror" build/layout/magic.log >&2; exit 1; }
+
+# committed picture of the core, redrawn by hand after a layout change
+layout-png: build/layout/abecol_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/abecol_core.png -r layout/plot_core.py
 
 # logic: one bench-side host per whole-circuit bench, each with its own sequence
 RTL := rtl/abecol_phase.sv rtl/abecol_ctrl.sv rtl/abecol_compose.sv
