@@ -1,9 +1,4 @@
-# ABECOL core layout (16 x 4 array, dummy rows, precharge, bitline capacitors)
-#
-# Run from the output folder with Magic's sg13g2 rc file:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc abecol_core.tcl
-# Coordinates are in um. Every cell is a translated copy, never mirrored, so
-# the read stacks share one orientation.
+# ABECOL core layout, written by make layout (Magic in batch, coordinates in um)
 
 set script_dir [file dirname [file normalize [info script]]]
 source [file join $script_dir draw.tcl]
@@ -20,7 +15,6 @@ set precharge_y -8.8
 set cap_plate 27.0
 set cap_pitch 27.6
 set cap_top_bottom 69.3
-set tab_x 25.0
 
 # start from an empty cell, never from an earlier run's file
 file delete -force abecol_core.mag
@@ -29,7 +23,8 @@ load abecol_core
 source [file join $script_dir bitcell.tcl]
 source [file join $script_dir periphery.tcl]
 
-# array
+# Every cell is a translated copy, never mirrored, so the read stacks share
+# one orientation.
 for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $row_pitch}]
     for {set c 0} {$c < $columns} {incr c} {

@@ -1,9 +1,4 @@
 # 8T bitcell, origin at the top edge of the n-strip and the wbl contact
-#
-# x from -0.71 to 3.59, y from -3.18 to 1.74. Top to bottom: VDD rail,
-# pull-up strip in the row's n-well, cross-coupling tracks, pull-down and
-# access strip, wwl poly, read strip (M8 then M7, rbl contact at the right),
-# rwl poly under the VSS rail.
 
 proc bitcell {x y} {
     at $x $y
