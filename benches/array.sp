@@ -166,40 +166,42 @@ vsweep sweep_in VSS 0
 xinv_p sweep_out sweep_in VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xinv_n sweep_out sweep_in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-.ic v(xcore.x_r0_c0.q)=0 v(xcore.x_r0_c0.qb)={vdd} v(xcore.x_r0_c1.q)={vdd} v(xcore.x_r0_c1.qb)=0 v(xcore.x_r0_c2.q)=0 v(xcore.x_r0_c2.qb)={vdd} v(xcore.x_r0_c3.q)={vdd} v(xcore.x_r0_c3.qb)=0
-.ic v(xcore.x_r1_c0.q)={vdd} v(xcore.x_r1_c0.qb)=0 v(xcore.x_r1_c1.q)=0 v(xcore.x_r1_c1.qb)={vdd} v(xcore.x_r1_c2.q)={vdd} v(xcore.x_r1_c2.qb)=0 v(xcore.x_r1_c3.q)=0 v(xcore.x_r1_c3.qb)={vdd}
-.ic v(xcore.x_r2_c0.q)=0 v(xcore.x_r2_c0.qb)={vdd} v(xcore.x_r2_c1.q)={vdd} v(xcore.x_r2_c1.qb)=0 v(xcore.x_r2_c2.q)=0 v(xcore.x_r2_c2.qb)={vdd} v(xcore.x_r2_c3.q)={vdd} v(xcore.x_r2_c3.qb)=0
-.ic v(xcore.x_r3_c0.q)={vdd} v(xcore.x_r3_c0.qb)=0 v(xcore.x_r3_c1.q)=0 v(xcore.x_r3_c1.qb)={vdd} v(xcore.x_r3_c2.q)={vdd} v(xcore.x_r3_c2.qb)=0 v(xcore.x_r3_c3.q)=0 v(xcore.x_r3_c3.qb)={vdd}
-.ic v(xcore.x_r4_c0.q)=0 v(xcore.x_r4_c0.qb)={vdd} v(xcore.x_r4_c1.q)={vdd} v(xcore.x_r4_c1.qb)=0 v(xcore.x_r4_c2.q)=0 v(xcore.x_r4_c2.qb)={vdd} v(xcore.x_r4_c3.q)={vdd} v(xcore.x_r4_c3.qb)=0
-.ic v(xcore.x_r5_c0.q)={vdd} v(xcore.x_r5_c0.qb)=0 v(xcore.x_r5_c1.q)=0 v(xcore.x_r5_c1.qb)={vdd} v(xcore.x_r5_c2.q)={vdd} v(xcore.x_r5_c2.qb)=0 v(xcore.x_r5_c3.q)=0 v(xcore.x_r5_c3.qb)={vdd}
-.ic v(xcore.x_r6_c0.q)=0 v(xcore.x_r6_c0.qb)={vdd} v(xcore.x_r6_c1.q)={vdd} v(xcore.x_r6_c1.qb)=0 v(xcore.x_r6_c2.q)=0 v(xcore.x_r6_c2.qb)={vdd} v(xcore.x_r6_c3.q)={vdd} v(xcore.x_r6_c3.qb)=0
-.ic v(xcore.x_r7_c0.q)={vdd} v(xcore.x_r7_c0.qb)=0 v(xcore.x_r7_c1.q)=0 v(xcore.x_r7_c1.qb)={vdd} v(xcore.x_r7_c2.q)={vdd} v(xcore.x_r7_c2.qb)=0 v(xcore.x_r7_c3.q)=0 v(xcore.x_r7_c3.qb)={vdd}
-.ic v(xcore.x_r8_c0.q)=0 v(xcore.x_r8_c0.qb)={vdd} v(xcore.x_r8_c1.q)={vdd} v(xcore.x_r8_c1.qb)=0 v(xcore.x_r8_c2.q)=0 v(xcore.x_r8_c2.qb)={vdd} v(xcore.x_r8_c3.q)={vdd} v(xcore.x_r8_c3.qb)=0
-.ic v(xcore.x_r9_c0.q)={vdd} v(xcore.x_r9_c0.qb)=0 v(xcore.x_r9_c1.q)=0 v(xcore.x_r9_c1.qb)={vdd} v(xcore.x_r9_c2.q)={vdd} v(xcore.x_r9_c2.qb)=0 v(xcore.x_r9_c3.q)=0 v(xcore.x_r9_c3.qb)={vdd}
-.ic v(xcore.x_r10_c0.q)=0 v(xcore.x_r10_c0.qb)={vdd} v(xcore.x_r10_c1.q)={vdd} v(xcore.x_r10_c1.qb)=0 v(xcore.x_r10_c2.q)=0 v(xcore.x_r10_c2.qb)={vdd} v(xcore.x_r10_c3.q)={vdd} v(xcore.x_r10_c3.qb)=0
-.ic v(xcore.x_r11_c0.q)={vdd} v(xcore.x_r11_c0.qb)=0 v(xcore.x_r11_c1.q)=0 v(xcore.x_r11_c1.qb)={vdd} v(xcore.x_r11_c2.q)={vdd} v(xcore.x_r11_c2.qb)=0 v(xcore.x_r11_c3.q)=0 v(xcore.x_r11_c3.qb)={vdd}
-.ic v(xcore.x_r12_c0.q)=0 v(xcore.x_r12_c0.qb)={vdd} v(xcore.x_r12_c1.q)={vdd} v(xcore.x_r12_c1.qb)=0 v(xcore.x_r12_c2.q)=0 v(xcore.x_r12_c2.qb)={vdd} v(xcore.x_r12_c3.q)={vdd} v(xcore.x_r12_c3.qb)=0
-.ic v(xcore.x_r13_c0.q)={vdd} v(xcore.x_r13_c0.qb)=0 v(xcore.x_r13_c1.q)=0 v(xcore.x_r13_c1.qb)={vdd} v(xcore.x_r13_c2.q)={vdd} v(xcore.x_r13_c2.qb)=0 v(xcore.x_r13_c3.q)=0 v(xcore.x_r13_c3.qb)={vdd}
-.ic v(xcore.x_r14_c0.q)=0 v(xcore.x_r14_c0.qb)={vdd} v(xcore.x_r14_c1.q)={vdd} v(xcore.x_r14_c1.qb)=0 v(xcore.x_r14_c2.q)=0 v(xcore.x_r14_c2.qb)={vdd} v(xcore.x_r14_c3.q)={vdd} v(xcore.x_r14_c3.qb)=0
-.ic v(xcore.x_r15_c0.q)={vdd} v(xcore.x_r15_c0.qb)=0 v(xcore.x_r15_c1.q)=0 v(xcore.x_r15_c1.qb)={vdd} v(xcore.x_r15_c2.q)={vdd} v(xcore.x_r15_c2.qb)=0 v(xcore.x_r15_c3.q)=0 v(xcore.x_r15_c3.qb)={vdd}
+* The core is simulated from its flat extraction, where cell r0_c0's q is x_r0_c0_q;
+* with --schematic these names are missing and the bench prints no figure.
+.ic v(xcore.x_r0_c0_q)=0 v(xcore.x_r0_c0_qb)={vdd} v(xcore.x_r0_c1_q)={vdd} v(xcore.x_r0_c1_qb)=0 v(xcore.x_r0_c2_q)=0 v(xcore.x_r0_c2_qb)={vdd} v(xcore.x_r0_c3_q)={vdd} v(xcore.x_r0_c3_qb)=0
+.ic v(xcore.x_r1_c0_q)={vdd} v(xcore.x_r1_c0_qb)=0 v(xcore.x_r1_c1_q)=0 v(xcore.x_r1_c1_qb)={vdd} v(xcore.x_r1_c2_q)={vdd} v(xcore.x_r1_c2_qb)=0 v(xcore.x_r1_c3_q)=0 v(xcore.x_r1_c3_qb)={vdd}
+.ic v(xcore.x_r2_c0_q)=0 v(xcore.x_r2_c0_qb)={vdd} v(xcore.x_r2_c1_q)={vdd} v(xcore.x_r2_c1_qb)=0 v(xcore.x_r2_c2_q)=0 v(xcore.x_r2_c2_qb)={vdd} v(xcore.x_r2_c3_q)={vdd} v(xcore.x_r2_c3_qb)=0
+.ic v(xcore.x_r3_c0_q)={vdd} v(xcore.x_r3_c0_qb)=0 v(xcore.x_r3_c1_q)=0 v(xcore.x_r3_c1_qb)={vdd} v(xcore.x_r3_c2_q)={vdd} v(xcore.x_r3_c2_qb)=0 v(xcore.x_r3_c3_q)=0 v(xcore.x_r3_c3_qb)={vdd}
+.ic v(xcore.x_r4_c0_q)=0 v(xcore.x_r4_c0_qb)={vdd} v(xcore.x_r4_c1_q)={vdd} v(xcore.x_r4_c1_qb)=0 v(xcore.x_r4_c2_q)=0 v(xcore.x_r4_c2_qb)={vdd} v(xcore.x_r4_c3_q)={vdd} v(xcore.x_r4_c3_qb)=0
+.ic v(xcore.x_r5_c0_q)={vdd} v(xcore.x_r5_c0_qb)=0 v(xcore.x_r5_c1_q)=0 v(xcore.x_r5_c1_qb)={vdd} v(xcore.x_r5_c2_q)={vdd} v(xcore.x_r5_c2_qb)=0 v(xcore.x_r5_c3_q)=0 v(xcore.x_r5_c3_qb)={vdd}
+.ic v(xcore.x_r6_c0_q)=0 v(xcore.x_r6_c0_qb)={vdd} v(xcore.x_r6_c1_q)={vdd} v(xcore.x_r6_c1_qb)=0 v(xcore.x_r6_c2_q)=0 v(xcore.x_r6_c2_qb)={vdd} v(xcore.x_r6_c3_q)={vdd} v(xcore.x_r6_c3_qb)=0
+.ic v(xcore.x_r7_c0_q)={vdd} v(xcore.x_r7_c0_qb)=0 v(xcore.x_r7_c1_q)=0 v(xcore.x_r7_c1_qb)={vdd} v(xcore.x_r7_c2_q)={vdd} v(xcore.x_r7_c2_qb)=0 v(xcore.x_r7_c3_q)=0 v(xcore.x_r7_c3_qb)={vdd}
+.ic v(xcore.x_r8_c0_q)=0 v(xcore.x_r8_c0_qb)={vdd} v(xcore.x_r8_c1_q)={vdd} v(xcore.x_r8_c1_qb)=0 v(xcore.x_r8_c2_q)=0 v(xcore.x_r8_c2_qb)={vdd} v(xcore.x_r8_c3_q)={vdd} v(xcore.x_r8_c3_qb)=0
+.ic v(xcore.x_r9_c0_q)={vdd} v(xcore.x_r9_c0_qb)=0 v(xcore.x_r9_c1_q)=0 v(xcore.x_r9_c1_qb)={vdd} v(xcore.x_r9_c2_q)={vdd} v(xcore.x_r9_c2_qb)=0 v(xcore.x_r9_c3_q)=0 v(xcore.x_r9_c3_qb)={vdd}
+.ic v(xcore.x_r10_c0_q)=0 v(xcore.x_r10_c0_qb)={vdd} v(xcore.x_r10_c1_q)={vdd} v(xcore.x_r10_c1_qb)=0 v(xcore.x_r10_c2_q)=0 v(xcore.x_r10_c2_qb)={vdd} v(xcore.x_r10_c3_q)={vdd} v(xcore.x_r10_c3_qb)=0
+.ic v(xcore.x_r11_c0_q)={vdd} v(xcore.x_r11_c0_qb)=0 v(xcore.x_r11_c1_q)=0 v(xcore.x_r11_c1_qb)={vdd} v(xcore.x_r11_c2_q)={vdd} v(xcore.x_r11_c2_qb)=0 v(xcore.x_r11_c3_q)=0 v(xcore.x_r11_c3_qb)={vdd}
+.ic v(xcore.x_r12_c0_q)=0 v(xcore.x_r12_c0_qb)={vdd} v(xcore.x_r12_c1_q)={vdd} v(xcore.x_r12_c1_qb)=0 v(xcore.x_r12_c2_q)=0 v(xcore.x_r12_c2_qb)={vdd} v(xcore.x_r12_c3_q)={vdd} v(xcore.x_r12_c3_qb)=0
+.ic v(xcore.x_r13_c0_q)={vdd} v(xcore.x_r13_c0_qb)=0 v(xcore.x_r13_c1_q)=0 v(xcore.x_r13_c1_qb)={vdd} v(xcore.x_r13_c2_q)={vdd} v(xcore.x_r13_c2_qb)=0 v(xcore.x_r13_c3_q)=0 v(xcore.x_r13_c3_qb)={vdd}
+.ic v(xcore.x_r14_c0_q)=0 v(xcore.x_r14_c0_qb)={vdd} v(xcore.x_r14_c1_q)={vdd} v(xcore.x_r14_c1_qb)=0 v(xcore.x_r14_c2_q)=0 v(xcore.x_r14_c2_qb)={vdd} v(xcore.x_r14_c3_q)={vdd} v(xcore.x_r14_c3_qb)=0
+.ic v(xcore.x_r15_c0_q)={vdd} v(xcore.x_r15_c0_qb)=0 v(xcore.x_r15_c1_q)=0 v(xcore.x_r15_c1_qb)={vdd} v(xcore.x_r15_c2_q)={vdd} v(xcore.x_r15_c2_qb)=0 v(xcore.x_r15_c3_q)=0 v(xcore.x_r15_c3_qb)={vdd}
 
 .save v(VDD) v(rbl0) v(rbl1) v(rbl2) v(rbl3) v(rwl0) v(rwl15) v(sweep_in) v(sweep_out)
-.save v(xcore.x_r0_c0.q) v(xcore.x_r0_c0.qb) v(xcore.x_r0_c1.q) v(xcore.x_r0_c1.qb) v(xcore.x_r0_c2.q) v(xcore.x_r0_c2.qb) v(xcore.x_r0_c3.q) v(xcore.x_r0_c3.qb)
-.save v(xcore.x_r1_c0.q) v(xcore.x_r1_c0.qb) v(xcore.x_r1_c1.q) v(xcore.x_r1_c1.qb) v(xcore.x_r1_c2.q) v(xcore.x_r1_c2.qb) v(xcore.x_r1_c3.q) v(xcore.x_r1_c3.qb)
-.save v(xcore.x_r2_c0.q) v(xcore.x_r2_c0.qb) v(xcore.x_r2_c1.q) v(xcore.x_r2_c1.qb) v(xcore.x_r2_c2.q) v(xcore.x_r2_c2.qb) v(xcore.x_r2_c3.q) v(xcore.x_r2_c3.qb)
-.save v(xcore.x_r3_c0.q) v(xcore.x_r3_c0.qb) v(xcore.x_r3_c1.q) v(xcore.x_r3_c1.qb) v(xcore.x_r3_c2.q) v(xcore.x_r3_c2.qb) v(xcore.x_r3_c3.q) v(xcore.x_r3_c3.qb)
-.save v(xcore.x_r4_c0.q) v(xcore.x_r4_c0.qb) v(xcore.x_r4_c1.q) v(xcore.x_r4_c1.qb) v(xcore.x_r4_c2.q) v(xcore.x_r4_c2.qb) v(xcore.x_r4_c3.q) v(xcore.x_r4_c3.qb)
-.save v(xcore.x_r5_c0.q) v(xcore.x_r5_c0.qb) v(xcore.x_r5_c1.q) v(xcore.x_r5_c1.qb) v(xcore.x_r5_c2.q) v(xcore.x_r5_c2.qb) v(xcore.x_r5_c3.q) v(xcore.x_r5_c3.qb)
-.save v(xcore.x_r6_c0.q) v(xcore.x_r6_c0.qb) v(xcore.x_r6_c1.q) v(xcore.x_r6_c1.qb) v(xcore.x_r6_c2.q) v(xcore.x_r6_c2.qb) v(xcore.x_r6_c3.q) v(xcore.x_r6_c3.qb)
-.save v(xcore.x_r7_c0.q) v(xcore.x_r7_c0.qb) v(xcore.x_r7_c1.q) v(xcore.x_r7_c1.qb) v(xcore.x_r7_c2.q) v(xcore.x_r7_c2.qb) v(xcore.x_r7_c3.q) v(xcore.x_r7_c3.qb)
-.save v(xcore.x_r8_c0.q) v(xcore.x_r8_c0.qb) v(xcore.x_r8_c1.q) v(xcore.x_r8_c1.qb) v(xcore.x_r8_c2.q) v(xcore.x_r8_c2.qb) v(xcore.x_r8_c3.q) v(xcore.x_r8_c3.qb)
-.save v(xcore.x_r9_c0.q) v(xcore.x_r9_c0.qb) v(xcore.x_r9_c1.q) v(xcore.x_r9_c1.qb) v(xcore.x_r9_c2.q) v(xcore.x_r9_c2.qb) v(xcore.x_r9_c3.q) v(xcore.x_r9_c3.qb)
-.save v(xcore.x_r10_c0.q) v(xcore.x_r10_c0.qb) v(xcore.x_r10_c1.q) v(xcore.x_r10_c1.qb) v(xcore.x_r10_c2.q) v(xcore.x_r10_c2.qb) v(xcore.x_r10_c3.q) v(xcore.x_r10_c3.qb)
-.save v(xcore.x_r11_c0.q) v(xcore.x_r11_c0.qb) v(xcore.x_r11_c1.q) v(xcore.x_r11_c1.qb) v(xcore.x_r11_c2.q) v(xcore.x_r11_c2.qb) v(xcore.x_r11_c3.q) v(xcore.x_r11_c3.qb)
-.save v(xcore.x_r12_c0.q) v(xcore.x_r12_c0.qb) v(xcore.x_r12_c1.q) v(xcore.x_r12_c1.qb) v(xcore.x_r12_c2.q) v(xcore.x_r12_c2.qb) v(xcore.x_r12_c3.q) v(xcore.x_r12_c3.qb)
-.save v(xcore.x_r13_c0.q) v(xcore.x_r13_c0.qb) v(xcore.x_r13_c1.q) v(xcore.x_r13_c1.qb) v(xcore.x_r13_c2.q) v(xcore.x_r13_c2.qb) v(xcore.x_r13_c3.q) v(xcore.x_r13_c3.qb)
-.save v(xcore.x_r14_c0.q) v(xcore.x_r14_c0.qb) v(xcore.x_r14_c1.q) v(xcore.x_r14_c1.qb) v(xcore.x_r14_c2.q) v(xcore.x_r14_c2.qb) v(xcore.x_r14_c3.q) v(xcore.x_r14_c3.qb)
-.save v(xcore.x_r15_c0.q) v(xcore.x_r15_c0.qb) v(xcore.x_r15_c1.q) v(xcore.x_r15_c1.qb) v(xcore.x_r15_c2.q) v(xcore.x_r15_c2.qb) v(xcore.x_r15_c3.q) v(xcore.x_r15_c3.qb)
+.save v(xcore.x_r0_c0_q) v(xcore.x_r0_c0_qb) v(xcore.x_r0_c1_q) v(xcore.x_r0_c1_qb) v(xcore.x_r0_c2_q) v(xcore.x_r0_c2_qb) v(xcore.x_r0_c3_q) v(xcore.x_r0_c3_qb)
+.save v(xcore.x_r1_c0_q) v(xcore.x_r1_c0_qb) v(xcore.x_r1_c1_q) v(xcore.x_r1_c1_qb) v(xcore.x_r1_c2_q) v(xcore.x_r1_c2_qb) v(xcore.x_r1_c3_q) v(xcore.x_r1_c3_qb)
+.save v(xcore.x_r2_c0_q) v(xcore.x_r2_c0_qb) v(xcore.x_r2_c1_q) v(xcore.x_r2_c1_qb) v(xcore.x_r2_c2_q) v(xcore.x_r2_c2_qb) v(xcore.x_r2_c3_q) v(xcore.x_r2_c3_qb)
+.save v(xcore.x_r3_c0_q) v(xcore.x_r3_c0_qb) v(xcore.x_r3_c1_q) v(xcore.x_r3_c1_qb) v(xcore.x_r3_c2_q) v(xcore.x_r3_c2_qb) v(xcore.x_r3_c3_q) v(xcore.x_r3_c3_qb)
+.save v(xcore.x_r4_c0_q) v(xcore.x_r4_c0_qb) v(xcore.x_r4_c1_q) v(xcore.x_r4_c1_qb) v(xcore.x_r4_c2_q) v(xcore.x_r4_c2_qb) v(xcore.x_r4_c3_q) v(xcore.x_r4_c3_qb)
+.save v(xcore.x_r5_c0_q) v(xcore.x_r5_c0_qb) v(xcore.x_r5_c1_q) v(xcore.x_r5_c1_qb) v(xcore.x_r5_c2_q) v(xcore.x_r5_c2_qb) v(xcore.x_r5_c3_q) v(xcore.x_r5_c3_qb)
+.save v(xcore.x_r6_c0_q) v(xcore.x_r6_c0_qb) v(xcore.x_r6_c1_q) v(xcore.x_r6_c1_qb) v(xcore.x_r6_c2_q) v(xcore.x_r6_c2_qb) v(xcore.x_r6_c3_q) v(xcore.x_r6_c3_qb)
+.save v(xcore.x_r7_c0_q) v(xcore.x_r7_c0_qb) v(xcore.x_r7_c1_q) v(xcore.x_r7_c1_qb) v(xcore.x_r7_c2_q) v(xcore.x_r7_c2_qb) v(xcore.x_r7_c3_q) v(xcore.x_r7_c3_qb)
+.save v(xcore.x_r8_c0_q) v(xcore.x_r8_c0_qb) v(xcore.x_r8_c1_q) v(xcore.x_r8_c1_qb) v(xcore.x_r8_c2_q) v(xcore.x_r8_c2_qb) v(xcore.x_r8_c3_q) v(xcore.x_r8_c3_qb)
+.save v(xcore.x_r9_c0_q) v(xcore.x_r9_c0_qb) v(xcore.x_r9_c1_q) v(xcore.x_r9_c1_qb) v(xcore.x_r9_c2_q) v(xcore.x_r9_c2_qb) v(xcore.x_r9_c3_q) v(xcore.x_r9_c3_qb)
+.save v(xcore.x_r10_c0_q) v(xcore.x_r10_c0_qb) v(xcore.x_r10_c1_q) v(xcore.x_r10_c1_qb) v(xcore.x_r10_c2_q) v(xcore.x_r10_c2_qb) v(xcore.x_r10_c3_q) v(xcore.x_r10_c3_qb)
+.save v(xcore.x_r11_c0_q) v(xcore.x_r11_c0_qb) v(xcore.x_r11_c1_q) v(xcore.x_r11_c1_qb) v(xcore.x_r11_c2_q) v(xcore.x_r11_c2_qb) v(xcore.x_r11_c3_q) v(xcore.x_r11_c3_qb)
+.save v(xcore.x_r12_c0_q) v(xcore.x_r12_c0_qb) v(xcore.x_r12_c1_q) v(xcore.x_r12_c1_qb) v(xcore.x_r12_c2_q) v(xcore.x_r12_c2_qb) v(xcore.x_r12_c3_q) v(xcore.x_r12_c3_qb)
+.save v(xcore.x_r13_c0_q) v(xcore.x_r13_c0_qb) v(xcore.x_r13_c1_q) v(xcore.x_r13_c1_qb) v(xcore.x_r13_c2_q) v(xcore.x_r13_c2_qb) v(xcore.x_r13_c3_q) v(xcore.x_r13_c3_qb)
+.save v(xcore.x_r14_c0_q) v(xcore.x_r14_c0_qb) v(xcore.x_r14_c1_q) v(xcore.x_r14_c1_qb) v(xcore.x_r14_c2_q) v(xcore.x_r14_c2_qb) v(xcore.x_r14_c3_q) v(xcore.x_r14_c3_qb)
+.save v(xcore.x_r15_c0_q) v(xcore.x_r15_c0_qb) v(xcore.x_r15_c1_q) v(xcore.x_r15_c1_qb) v(xcore.x_r15_c2_q) v(xcore.x_r15_c2_qb) v(xcore.x_r15_c3_q) v(xcore.x_r15_c3_qb)
 
 .control
 dc vsweep 0 1.4 1m
@@ -228,21 +230,21 @@ let q_one_low = vdd_run
 let q_zero_high = 0
 foreach cell $ones
   let level = -1
-  meas tran level min v(xcore.x_{$cell}.q) from=212.5n to=306.25n
+  meas tran level min v(xcore.x_{$cell}_q) from=212.5n to=306.25n
   let missing = missing + (level lt 0)
   let q_one_low = min(q_one_low, level)
   let level = -1
-  meas tran level max v(xcore.x_{$cell}.q) from=525n to=618.75n
+  meas tran level max v(xcore.x_{$cell}_q) from=525n to=618.75n
   let missing = missing + (level lt 0)
   let q_zero_high = max(q_zero_high, level)
 end
 foreach cell $zeros
   let level = -1
-  meas tran level max v(xcore.x_{$cell}.q) from=212.5n to=306.25n
+  meas tran level max v(xcore.x_{$cell}_q) from=212.5n to=306.25n
   let missing = missing + (level lt 0)
   let q_zero_high = max(q_zero_high, level)
   let level = -1
-  meas tran level min v(xcore.x_{$cell}.q) from=525n to=618.75n
+  meas tran level min v(xcore.x_{$cell}_q) from=525n to=618.75n
   let missing = missing + (level lt 0)
   let q_one_low = min(q_one_low, level)
 end
@@ -253,52 +255,52 @@ let bit_errors = 0
 foreach cell $ones
   let q_now = -1
   let qb_now = -1
-  meas tran q_now find v(xcore.x_{$cell}.q) at=206n
-  meas tran qb_now find v(xcore.x_{$cell}.qb) at=206n
+  meas tran q_now find v(xcore.x_{$cell}_q) at=206n
+  meas tran qb_now find v(xcore.x_{$cell}_qb) at=206n
   let missing = missing + (q_now lt -0.5) + (qb_now lt -0.5)
   let write_errors = write_errors + ((q_now lt v50) | (qb_now gt v50))
   let q_now = -1
   let qb_now = -1
-  meas tran q_now find v(xcore.x_{$cell}.q) at=310n
-  meas tran qb_now find v(xcore.x_{$cell}.qb) at=310n
+  meas tran q_now find v(xcore.x_{$cell}_q) at=310n
+  meas tran qb_now find v(xcore.x_{$cell}_qb) at=310n
   let missing = missing + (q_now lt -0.5) + (qb_now lt -0.5)
   let bit_errors = bit_errors + ((q_now lt v50) | (qb_now gt v50))
   let q_now = -1
   let qb_now = -1
-  meas tran q_now find v(xcore.x_{$cell}.q) at=518n
-  meas tran qb_now find v(xcore.x_{$cell}.qb) at=518n
+  meas tran q_now find v(xcore.x_{$cell}_q) at=518n
+  meas tran qb_now find v(xcore.x_{$cell}_qb) at=518n
   let missing = missing + (q_now lt -0.5) + (qb_now lt -0.5)
   let write_errors = write_errors + ((q_now gt v50) | (qb_now lt v50))
   let q_now = -1
   let qb_now = -1
-  meas tran q_now find v(xcore.x_{$cell}.q) at=622n
-  meas tran qb_now find v(xcore.x_{$cell}.qb) at=622n
+  meas tran q_now find v(xcore.x_{$cell}_q) at=622n
+  meas tran qb_now find v(xcore.x_{$cell}_qb) at=622n
   let missing = missing + (q_now lt -0.5) + (qb_now lt -0.5)
   let bit_errors = bit_errors + ((q_now gt v50) | (qb_now lt v50))
 end
 foreach cell $zeros
   let q_now = -1
   let qb_now = -1
-  meas tran q_now find v(xcore.x_{$cell}.q) at=206n
-  meas tran qb_now find v(xcore.x_{$cell}.qb) at=206n
+  meas tran q_now find v(xcore.x_{$cell}_q) at=206n
+  meas tran qb_now find v(xcore.x_{$cell}_qb) at=206n
   let missing = missing + (q_now lt -0.5) + (qb_now lt -0.5)
   let write_errors = write_errors + ((q_now gt v50) | (qb_now lt v50))
   let q_now = -1
   let qb_now = -1
-  meas tran q_now find v(xcore.x_{$cell}.q) at=310n
-  meas tran qb_now find v(xcore.x_{$cell}.qb) at=310n
+  meas tran q_now find v(xcore.x_{$cell}_q) at=310n
+  meas tran qb_now find v(xcore.x_{$cell}_qb) at=310n
   let missing = missing + (q_now lt -0.5) + (qb_now lt -0.5)
   let bit_errors = bit_errors + ((q_now gt v50) | (qb_now lt v50))
   let q_now = -1
   let qb_now = -1
-  meas tran q_now find v(xcore.x_{$cell}.q) at=518n
-  meas tran qb_now find v(xcore.x_{$cell}.qb) at=518n
+  meas tran q_now find v(xcore.x_{$cell}_q) at=518n
+  meas tran qb_now find v(xcore.x_{$cell}_qb) at=518n
   let missing = missing + (q_now lt -0.5) + (qb_now lt -0.5)
   let write_errors = write_errors + ((q_now lt v50) | (qb_now gt v50))
   let q_now = -1
   let qb_now = -1
-  meas tran q_now find v(xcore.x_{$cell}.q) at=622n
-  meas tran qb_now find v(xcore.x_{$cell}.qb) at=622n
+  meas tran q_now find v(xcore.x_{$cell}_q) at=622n
+  meas tran qb_now find v(xcore.x_{$cell}_qb) at=622n
   let missing = missing + (q_now lt -0.5) + (qb_now lt -0.5)
   let bit_errors = bit_errors + ((q_now lt v50) | (qb_now gt v50))
 end

@@ -14,9 +14,11 @@ ABECOL cycle time: full scale, zero and full scale back to back with the phases 
 .include spice/abecol.sp
 .include benches/rig.sp
 
-* the clock 0.5 ns early and 0.5 ns late, for the timing controller's skewed phases
-vclk_early clk_early_pin 0 pulse(0 {vdd} 5.75n 50p 50p 3.075n 6.25n)
-vclk_late clk_late_pin 0 pulse(0 {vdd} 0.5n 50p 50p 3.075n 6.25n)
+* the clock 0.5 ns early and 0.5 ns late, for the timing controller's skewed phases; the
+* rig's sine first rises through half the supply at 0.521 ns, and the early clock starts
+* a period later because the phase counters need its first edge to be a rise
+vclk_early clk_early_pin 0 pulse(0 {vdd} 6.2458n 50p 50p 3.075n 6.25n)
+vclk_late clk_late_pin 0 pulse(0 {vdd} 0.9958n 50p 50p 3.075n 6.25n)
 
 * logic outputs move 100 ps after their edge, as a flip-flop's would
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/host_CYCLE.vvp"] delay=100p
@@ -25,12 +27,12 @@ vclk_late clk_late_pin 0 pulse(0 {vdd} 0.5n 50p 50p 3.075n 6.25n)
 * Gear at ngspice's default charge tolerance: at 0.1 pC the solver stepped across the
 * sixteen latches regenerating together and stopped on "timestep too small".
 .option method=gear reltol=1e-3 klu
-.tran 100p 610n 0 100p uic
+.tran 100p 610n 0 200p uic
 
 .control
 set num_threads=1
 * XSPICE devices would force trtol to 1, which costs a third more Newton iterations;
-* trtol 3 is the largest that ran through the latches regenerating (7 stopped on
+* trtol 3 is the largest that ran through the latches regenerating (5 and 7 stopped on
 * "timestep too small" at a strobe)
 set xtrtol=3
 run

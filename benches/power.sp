@@ -25,12 +25,12 @@ vclk_late clk_late_pin clk_pin 0
 * Gear at ngspice's default charge tolerance: at 0.1 pC the solver stepped across the
 * sixteen latches regenerating together and stopped on "timestep too small".
 .option method=gear reltol=1e-3 klu
-.tran 100p 360n 0 100p uic
+.tran 100p 360n 0 200p uic
 
 .control
 set num_threads=1
 * XSPICE devices would force trtol to 1, which costs a third more Newton iterations;
-* trtol 3 is the largest that ran through the latches regenerating (7 stopped on
+* trtol 3 is the largest that ran through the latches regenerating (5 and 7 stopped on
 * "timestep too small" at a strobe)
 set xtrtol=3
 run

@@ -153,7 +153,9 @@ faults found there, with the test that now covers each.
      - Landing refused later
      - The checker and leak benches need no calibration and run at a fixed
        code, the transfer writes its patterns in four row groups, every bench
-       ends after its last conversion, and the decks use KLU and trtol 3.
+       ends after its last conversion, and the decks use KLU and trtol 3. A
+       sine logic clock and a 200 ps step ceiling then saved a fifth of the
+       Newton iterations. The 75 minutes aimed at are not reached.
      - CI wall time and each whole-circuit bench's cycles in the README
 
 Second review of the plan
@@ -170,10 +172,15 @@ Second review of the plan
    * - No run used the extracted array, and nothing checked its DRC or LVS,
        so a layout that shorts two read bitlines would still pass.
      - Ships a faulty layout
-     - The core is to be drawn, with a configuration of kind analog (DRC,
-       LVS, a layout fault) and the checker, cycle and mismatch transfer runs
-       on its extraction.
-     - Not built yet; listed in ``signoff/pending``
+     - The core is drawn by a Magic script and has its own configuration of
+       kind analog, with DRC in the kit's deck and LVS against the core's
+       netlist. Every whole-circuit bench and the ``array`` bench simulate
+       its extraction. The planted layout fault leaves out the via between
+       each bitline and its capacitor; a short between two bitlines was not
+       planted, but it would merge two nets that LVS matches one to one.
+     - ``signoff/abecol_core.toml`` (drc, lvs, the ``core`` bench and the
+       fault ``capacitor_via_missing``); checker, cycle and transfer on the
+       extracted core
    * - The transfer bench never put columns 1 to 3 at high counts, so a
        column with 8 % too much gain read 9 for 8 in use while every row
        passed.

@@ -276,6 +276,20 @@ trtol 7 stopped at a strobe
    with 1 fF estimated on every latch node). trtol 3 runs through, so the
    decks use 3.
 
+CI took 119 minutes
+   The clean-clone CI run of the commit before this change passed in 7,151 s,
+   one minute inside the limit, with about 630 whole-circuit cycles at about
+   4,200 Newton iterations each. The 100 ps ceiling was no longer the cost:
+   after every edge the step grew back slowly while the preamplifiers and the
+   logic pins settled, and the pulse clock's four corners a period were
+   breakpoints of their own. Over 260 ns of the ``power`` deck at tt a sine
+   logic clock and a 200 ps ceiling cut the iterations from 21,823 to 17,340
+   and moved no held bitline by more than 0.5 mV, with every code the same.
+   trtol 5 on top cut them to 14,819 and moved the held bitlines by 1.05 mV,
+   and the linearity figure from 0.21 to 0.26 LSB (transfer, tt), but fs
+   mismatch sample 1 then stopped on "timestep too small" at 416.7 ns, at the
+   strobe of a cycle whose weights were being written. The decks keep trtol 3.
+
 Weights written while a cycle was being converted
    The first version of the new transfer sequence wrote its patterns right
    after the launch of the last all-ones cycle, while that cycle's columns

@@ -129,6 +129,23 @@ stopped on "timestep too small" (the reasons are in `doc/failures.rst`). One inp
 the whole circuit (about 1,350 MOSFETs) takes about 4,000 Newton iterations: ngspice's `rusage`
 counted 12,914 transient iterations over the first 160 ns of the `transfer` deck at tt.
 
+## Drawn core
+
+The array, its dummy rows, the precharge and the four integrating capacitors are drawn by a Magic
+Tcl script (`layout/`, run by `make layout`), which writes `build/layout/abecol_core.gds`. The core
+measures 29.4 by 117.6 um (3,457 um^2), and the bitcell pitch is 4.30 um across by 4.92 um along
+the bitline. Every cell is a translated copy, so the read stacks share one orientation. The four
+1 pF capacitors are stacked over the array as identical copies, with a grounded dummy plate above
+the top one and below the bottom one, and every bitline reaches its capacitor through a Metal3 line
+of the same length. Each read bitline carries 28.8 to 28.9 fF of extracted wiring, against the 28 fF
+estimated for the schematic.
+
+![Drawn core](doc/abecol_core.png)
+
+`signoff/abecol_core.toml` checks the core alone: DRC in the kit's KLayout deck, LVS against
+`spice/abecol_core.sp`, and the `core` bench on the extracted netlist (hold droop and precharge
+on-resistance). Every whole-circuit bench and the `array` bench simulate the extracted core.
+
 ## Running it
 
 The project needs the kit and tools of this machine (IHP SG13G2 under `PDK_ROOT`, ngspice 45,
