@@ -56,6 +56,40 @@ Checkerboard errors at fs in the first cut
    hysteresis and whose solver settings stopped runs; the rebuilt whole
    circuit's checker result is in the README.
 
+Drawn core
+----------
+
+Gate too close to the n-strip jog
+   The first drawn cell widened its n-strip to 0.5 um only 0.04 um from the
+   access gate, which the kit's deck flags (Gat.d). The wide part now starts
+   0.14 um from that gate.
+
+Substrate taps too small
+   The first 0.3 by 0.5 um p-taps were under the kit's smallest p-implant
+   area (pSD.k, 0.25 um^2). They are now 0.6 by 0.45 um and 0.5 by 0.6 um.
+
+Dummy storage nodes had no names
+   Magic gave the dummy rows' ``q`` and ``qb`` names from their location, so
+   a bench's ``.ic`` could not reach them. The script labels them (for
+   example ``x_dummy_top_c0_q``); Magic refuses ``/`` in a label, hence the
+   underscores.
+
+Array bench probed the schematic's names
+   The ``array`` bench measured ``q`` of each cell as
+   ``xcore.x_r0_c0.q``. On the flat extraction that node is
+   ``xcore.x_r0_c0_q``, and signoff renames the probes of ``.ic`` and
+   ``.save`` lines but not those built in a ``.control`` loop, so every
+   measure would have failed. The bench now uses the extracted names.
+
+Hold droop over budget at fast and fs (open)
+   With every cell storing 1, the read device M7 is on and the off wordline
+   device M8 (1/0.6 um) carries the whole bitline voltage, about 12 nA a cell
+   at ff, 85 C and 1.32 V. Eighteen cells then take 10.7 mV off a bitline in
+   45 ns at fast and 4.9 mV at fs, against the 2 mV of the architecture's
+   budget (core bench, extracted core; the schematic core gives 11.3 mV at
+   fast). A longer or stacked M8 would cut the leak at some cost in cell
+   current; the cell is unchanged so far.
+
 Pulse generator
 ---------------
 
