@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := abecol_bitcell abecol_pgen abecol_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl rtl-test test check signoff clean array-mismatch
+.PHONY: all netlist rtl rtl-test test check signoff clean array-mismatch crossed
 
 all: netlist rtl
 
@@ -61,3 +61,16 @@ clean:
 # longer records than CI carries, run by hand and recorded in the README
 array-mismatch: netlist
 	signoff sim signoff/abecol.toml array --corner fs --samples 20 --out build/signoff/array-mismatch
+
+# block benches at the crossed corners of signoff/crossed, which the loop of make signoff skips
+CROSSED := signoff/crossed/abecol_crossed.toml
+CROSSED_CORNERS := slow_hot,fast_cold,fast_low_hot,slow_bcs,fast_wcs
+
+# both runs go ahead when the first misses a row, and make still fails at the end
+crossed: netlist
+	@status=0; \
+	signoff sim $(CROSSED) bitcell array pgen flash mux --corner $(CROSSED_CORNERS) \
+	  --samples 0 -j 2 --out build/crossed/blocks || status=1; \
+	signoff sim $(CROSSED) slice --corner $(CROSSED_CORNERS) \
+	  --samples 10 -j 2 --out build/crossed/slice || status=1; \
+	exit $$status
