@@ -83,7 +83,7 @@ CROSSED := signoff/crossed/abecol_crossed.toml
 CROSSED_CORNERS := slow_hot,fast_cold,fast_low_hot,slow_bcs,fast_wcs
 
 # both runs go ahead when the first misses a row, and make still fails at the end
-crossed: netlist
+crossed: netlist layout
 	@status=0; \
 	signoff sim $(CROSSED) bitcell array pgen flash mux --corner $(CROSSED_CORNERS) \
 	  --samples 0 -j 2 --out build/crossed/blocks || status=1; \

@@ -175,6 +175,17 @@ The packet still moves with the time step (open)
    solver's steps. At 0.1 pC charge tolerance a 500 ps ceiling moved the
    packet by 19 %. The whole-circuit decks keep the 100 ps ceiling.
 
+Full scale off at the crossed corners (open)
+   At the locked corners slow pairs ss with cold and wcs passives and fast
+   pairs ff with hot and bcs, and the untrimmed full scale stays within
+   2.78 % to 2.85 % of VDD. Crossing them (``make crossed``) gives 3.144 % at
+   ss, -20 C with bcs passives and 2.543 % at ff, 85 C with wcs passives,
+   outside 2.58 % to 3.02 %. The width follows the MIM capacitance by only
+   about 40 % and 1/I_cell by about 80 %, because the eight-inverter end
+   delay, the ramp's junction and wire loads and the row driver are neither
+   MIM nor read stack. A current-starved end delay fed from the replica
+   mirror into a small MIM load would track both.
+
 Full scale set for the stand-in stack
    The new ``pgen`` bench reads a real bitcell through the row driver, which
    gives 2.91 % of VDD per cell at code 8 with the old block, not the 2.46 %
