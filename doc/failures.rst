@@ -87,8 +87,12 @@ Hold droop over budget at fast and fs (open)
    at ff, 85 C and 1.32 V. Eighteen cells then take 10.7 mV off a bitline in
    45 ns at fast and 4.9 mV at fs, against the 2 mV of the architecture's
    budget (core bench, extracted core; the schematic core gives 11.3 mV at
-   fast). A longer or stacked M8 would cut the leak at some cost in cell
-   current; the cell is unchanged so far.
+   fast). Operating points of one read stack at fast (bitline at VDD,
+   wordline low, then open at VDD and at half of it) show the choices: M8 at
+   0.5/2 um leaks 4.9 nA and loses 27 % of the cell current, and two
+   0.7/0.3 um devices in series leak 1.7 nA and lose 4 %, but each is then
+   under the 0.6 um^2 that the architecture's current-mismatch budget asks
+   of a read device. The cell is unchanged so far.
 
 Pulse generator
 ---------------

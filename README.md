@@ -197,6 +197,24 @@ Records longer than CI carries are make targets. `make array-mismatch` runs the 
 through `signoff sim` and seeds 3 to 20 through signoff's sample deck with only the seed changed,
 gave read margins of 218.9 to 261.7 mV and no wrong cell, against the 150 mV of the project row.
 
+The locked corners pair slow transistors with cold and wcs passives and fast ones with hot and bcs
+passives. `make crossed` runs every block bench once at five crossings of the specification's
+ranges, outside CI, through `signoff/crossed/abecol_crossed.toml`, and exits 1 while a row misses
+there. Its run of this tree (schematic blocks, about 81 core-minutes) gave:
+
+| Crossing | Process, supply, temperature, passives | Rows missed there beyond the locked corners' |
+| --- | --- | --- |
+| slow hot | ss, 1.08 V, 85 C, wcs | pulse_full_scale 2.550 % |
+| fast cold | ff, 1.32 V, -20 C, bcs | pulse_full_scale 3.027 % |
+| fast hot, low supply | ff, 1.08 V, 85 C, bcs | none |
+| slow, bcs passives | ss, 1.08 V, -20 C, bcs | pulse_full_scale 3.144 % |
+| fast, wcs passives | ff, 1.32 V, 85 C, wcs | pulse_full_scale 2.543 % |
+
+Every other block row behaves there as at the locked corners: cell_write, array_write_errors,
+array_read_disturb, cell_read_margin (232 mV or more), pulse_step, pulse_monotonic, pulse_end (4.12 ns
+at slow hot) and flash_decision are met, and flash_kickback (0.91 to 1.01 LSB) and slice_offset (11.6
+to 18.7 mV sigma, ten samples) miss as they do at the locked corners. No run stopped.
+
 ## Layout of the repository
 
 | Folder | Contents |
