@@ -190,6 +190,15 @@ Full scale off at the crossed corners (open)
    MIM nor read stack. A current-starved end delay fed from the replica
    mirror into a small MIM load would track both.
 
+   At ss, -20 C with bcs passives the whole circuit reads 16 at code 0, so
+   calibration ends with ``cal_fail`` (transfer, one run). Wider trim units
+   (1.55 um squares and a 6 um ramp capacitor, which keep code 8 at 2.80 %
+   at tt) widened the span from code 0 to code 8 to 14 % at tt but only 11.9 %
+   there, so code 0 still gave 2.76 % of VDD per cell, within the 2.73 % to
+   2.77 % at which typical first reads 16. The steps grew to 1.67 % at tt and
+   1.79 % at fast, against 2.2 %, and every calibration would be coarser, so
+   the change was not kept.
+
 Full scale set for the stand-in stack
    The new ``pgen`` bench reads a real bitcell through the row driver, which
    gives 2.91 % of VDD per cell at code 8 with the old block, not the 2.46 %
