@@ -27,7 +27,7 @@ vclk_late clk_late_pin 0 pulse(0 {vdd} 0.9958n 50p 50p 3.075n 6.25n)
 * Gear at ngspice's default charge tolerance: at 0.1 pC the solver stepped across the
 * sixteen latches regenerating together and stopped on "timestep too small".
 .option method=gear reltol=1e-3 klu
-.tran 100p 610n 0 200p uic
+.tran 100p 610n 0 100p uic
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ vclk_late clk_late_pin clk_pin 0
 * Gear at ngspice's default charge tolerance: at 0.1 pC the solver stepped across the
 * sixteen latches regenerating together and stopped on "timestep too small".
 .option method=gear reltol=1e-3 klu
-.tran 100p 110n 0 200p uic
+.tran 100p 110n 0 100p uic
 
 .control
 set num_threads=1
