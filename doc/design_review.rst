@@ -154,8 +154,9 @@ faults found there, with the test that now covers each.
      - The checker and leak benches need no calibration and run at a fixed
        code, the transfer writes its patterns in four row groups, every bench
        ends after its last conversion, and the decks use KLU and trtol 3. A
-       sine logic clock and a 200 ps step ceiling then saved a fifth of the
-       Newton iterations. The 75 minutes aimed at are not reached.
+       sine logic clock saves about an eighth of the Newton iterations; a
+       200 ps ceiling saved more but stopped two runs. The 75 minutes aimed
+       at are not reached.
      - CI wall time and each whole-circuit bench's cycles in the README
 
 Second review of the plan

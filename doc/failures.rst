@@ -337,16 +337,22 @@ trtol 7 stopped at a strobe
 CI took 119 minutes
    The clean-clone CI run of the commit before this change passed in 7,151 s,
    one minute inside the limit, with about 630 whole-circuit cycles at about
-   4,200 Newton iterations each. The 100 ps ceiling was no longer the cost:
-   after every edge the step grew back slowly while the preamplifiers and the
-   logic pins settled, and the pulse clock's four corners a period were
-   breakpoints of their own. Over 260 ns of the ``power`` deck at tt a sine
-   logic clock and a 200 ps ceiling cut the iterations from 21,823 to 17,340
-   and moved no held bitline by more than 0.5 mV, with every code the same.
-   trtol 5 on top cut them to 14,819 and moved the held bitlines by 1.05 mV,
-   and the linearity figure from 0.21 to 0.26 LSB (transfer, tt), but fs
-   mismatch sample 1 then stopped on "timestep too small" at 416.7 ns, at the
-   strobe of a cycle whose weights were being written. The decks keep trtol 3.
+   4,200 Newton iterations each. After every edge the step grew back slowly
+   while the preamplifiers and the logic pins settled, and the pulse clock's
+   four corners a period were breakpoints of their own. Over 260 ns of the
+   ``power`` deck at tt a sine logic clock and a 200 ps ceiling cut the
+   iterations from 21,823 to 17,340 and moved no held bitline by more than
+   0.5 mV, with every code the same (the pulse clock alone at 200 ps gave
+   20,016). trtol 5 on top cut them to 14,819, but fs mismatch sample 1 then
+   stopped on "timestep too small" at 416.7 ns, at a strobe in the cycle whose
+   weights were being written. With trtol 3 and the 200 ps ceiling, two runs
+   of the next CI rehearsal stopped the same way, the checker at fast at
+   1116.45 ns (a strobe, again in a write cycle) and the transfer's sf sample
+   2 at 208.6 ns (just after ``pre`` fell). ngspice had cut the step to
+   2.5e-22 s there, so the state itself would not converge, and the checker
+   stopped at the same instant with ``itl4=100`` and without KLU, but ran
+   through at a 100 ps ceiling. The decks keep the sine clock and go back to
+   100 ps.
 
 Weights written while a cycle was being converted
    The first version of the new transfer sequence wrote its patterns right

@@ -122,15 +122,14 @@ enters its own product, so vectors can follow each other without a gap.
 | `VDD`, `VSS` | supply | 1.2 V (1.08 to 1.32 V) |
 
 The whole-circuit benches start from a supply ramped from zero in 1 ns and run ngspice's gear
-integration at its default charge tolerance, with KLU and a 200 ps ceiling on the step. XSPICE
+integration at its default charge tolerance, with KLU and a 100 ps ceiling on the step. XSPICE
 devices make ngspice cut trtol to 1; the decks set it back to 3, which still runs through the
-sixteen latches regenerating at a strobe, where 5 and 7 stopped on "timestep too small" (the
-reasons are in `doc/failures.rst`). The bench-side logic takes its clock from a sine through a
-threshold at half the supply, which has no breakpoints for the solver. Against a pulse clock and a
-100 ps ceiling this cut the Newton iterations of 260 ns of the `power` deck at tt from 21,823 to
-17,340, with every code the same and no held bitline more than 0.5 mV apart. One input-bit cycle
-of the whole circuit (about 1,430 MOSFETs and 90 poly resistors) now takes about 3,300 Newton
-iterations.
+sixteen latches regenerating at a strobe, where 5 and 7 stopped on "timestep too small". A 200 ps
+ceiling stopped two runs of a CI rehearsal the same way (the reasons are in `doc/failures.rst`).
+The bench-side logic takes its clock from a sine through a threshold at half the supply, which
+gives the solver no breakpoints: at a 200 ps ceiling the sine took 13 % fewer Newton iterations
+than a pulse clock over 260 ns of the `power` deck at tt. One input-bit cycle of the whole circuit
+(about 1,430 MOSFETs and 90 poly resistors) takes about 4,000 Newton iterations.
 
 ## Drawn core
 
