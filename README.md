@@ -128,8 +128,9 @@ sixteen latches regenerating at a strobe, where 5 and 7 stopped on "timestep too
 ceiling stopped two runs of a CI rehearsal the same way (the reasons are in `doc/failures.rst`).
 The bench-side logic takes its clock from a sine through a threshold at half the supply, which
 gives the solver no breakpoints: at a 200 ps ceiling the sine took 13 % fewer Newton iterations
-than a pulse clock over 260 ns of the `power` deck at tt. One input-bit cycle of the whole circuit
-(about 1,430 MOSFETs and 90 poly resistors) takes about 4,000 Newton iterations.
+than a pulse clock over 260 ns of the `power` deck at tt. With the pulse clock and the 100 ps
+ceiling the same 260 ns took 21,823 iterations, about 4,200 for each input-bit cycle of the whole
+circuit (about 1,430 MOSFETs and 90 poly resistors).
 
 ## Drawn core
 
