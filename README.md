@@ -35,55 +35,57 @@ What changed from PRIME, and why:
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet). Unless a row names another run,
-they come from one `make check` run in a clean clone of commit e157648 with an empty HOME (called
-"the CI run of e157648" below); the block rows come from design runs of the committed block benches,
-one run a corner, which CI repeats. `signoff/pending` lists every row still open, with its reason. The tree differs from e157648 only in benches: the checker disturbs each pattern with one
-all-rows-open cycle rather than two, the power bench holds code 8 rather than calibrating, the
-trim fault is judged at tt, the slice offset takes ten samples and the cells' mismatch margin moved
-to a make target. The transfer, cycle and leak decks and the circuits are those of e157648.
+Unless a row says otherwise, every figure below comes from one CI rehearsal, `make check` in a clean
+clone of commit 5cd62b0 with an empty HOME on 8 cores (called "the rehearsal" below). The whole
+circuit runs with its blocks as schematics and the drawn core as its extracted netlist (capacitance
+only); the block rows are schematic except `array`, which uses the extracted core. `signoff/pending`
+lists every row still open, with its reason.
 
 Rows of the specification:
 
 | Row | Limit | Figure | Bench, corner | Status |
 | --- | --- | --- | --- | --- |
-| count_exact_typical | 0 counts | 0 | transfer, tt | met |
-| dot_exact_typical | 0 | 0 | transfer, tt | met |
-| count_error_corners | at most 1 count | 0 at each of the five corners | transfer, every corner | met |
-| count_error_mismatch | at most 1 count | 2 in fs sample 1 (15 for 13, calibrated to code 11); 1 at most in the other samples finished when this was written (tt, slow, fast, sf all five, fs 2) | transfer, five samples a corner | open |
+| count_exact_typical | 0 counts | @tt_count | transfer, tt | met |
+| dot_exact_typical | 0 | @tt_dot | transfer, tt | met |
+| count_error_corners | at most 1 count | @corner_counts | transfer, every corner | met |
+| count_error_mismatch | at most 1 count | @mm_counts | transfer, five samples a corner | met |
 | calibration_cycles | at most 64 | 43 | transfer, every corner and sample | met |
-| calibration_code | 1 to 14 | 8 (tt), 6 (slow), 9 (fast), 5 (sf), 8 (fs); 5 to 11 in the samples | transfer, every corner | met |
-| checkerboard | 0 cells | 0 at each of the five corners (128 reads each) | checker, every corner | met |
-| cycle_time | at most 50 ns | 45.1 ns | cycle, slow (a run of this tree with the logic's clock as a sine; the CI run of e157648 repeats it) | met |
-| zero_column | code 0 | 0 (a zero column right after a full-scale one) | leak, fast | met |
-| power | at most 0.40 mW | 0.344 mW | power, tt (a run of this tree with the logic's clock as a sine; at fixed code 8 over one composed vector) | met |
+| calibration_code | 1 to 14 | @cal_codes | transfer, every corner | met |
+| checkerboard | 0 cells | @checker | checker, every corner | met |
+| cycle_time | at most 50 ns | @cycle | cycle, slow | met |
+| zero_column | code 0 | @leak | leak, fast | met |
+| power | at most 0.40 mW | @power | power, tt, fixed code 8 over one composed vector | met |
 | model_agreement, model_dot_rms | | not built | | open |
 | logic_bench, logic_reset, flow_* | | not built (the logic's own Icarus test passes 47 of 47 checks) | | open |
 
-Project rows (design review):
+Project rows of the whole circuit and the blocks:
 
 | Row | Limit | Figure | Bench, corner | Status |
 | --- | --- | --- | --- | --- |
-| full_scale_holds | 16 | 16 at each of the five corners, every column | transfer | met |
-| full_scale_holds_mismatch | 16 | 15 in slow sample 2, where columns 1 and 2 fell 4 mV short of column 0; 16 in the other samples | transfer, five samples a corner | open |
-| transfer_inl_typical | at most 0.15 | 0.21 | transfer, tt | open |
-| transfer_inl_corners | at most 0.25 | 0.21 (tt), 0.18 (slow), 0.32 (fast), 0.23 (sf), 0.21 (fs) | transfer, every corner | open |
-| checker_disturb | 0 | 0 (each column counted 9 for its 8 stored ones at code 15) | checker, every corner | met |
-| pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.51 % largest, 1.29 % smallest at tt, 1.38 % largest at slow; with the earlier 3.9 um ramp capacitor 2.10 % largest (fast) and 1.23 % smallest (slow) | pgen, design runs | met |
-| pulse_full_scale | 2.58 to 3.02 % | 2.80 % at tt and 2.78 % at slow (the CI run of e157648, whose pgen runs at fast, sf and fs were still going); the 3.9 um capacitor spread -1.3 % (slow) to +1.8 % (fast) around its own typical value | pgen, design runs | met |
-| pulse_end, pulse_power | at most 4.5 ns, 20 uW (tt) | 2.45 ns and 17.6 uW at tt; 2.87 ns at fs with the 3.9 um capacitor | pgen, design runs | met |
-| flash_kickback | at most 0.1 LSB | 0.96 (fast), 1.04 (slow) | flash, design runs | open |
-| flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow, design run | open |
-| slice_offset | at most 4 mV | 10.0 mV sigma over 20 samples (design run) | slice, tt | open |
-| cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, design runs at every corner | met |
-| cell_read_margin | at least 150 mV | 216 (sf) to 293 mV (fast) | array, design runs at every corner | met |
-| array_write_errors, array_read_disturb | 0 cells | 0 | array, design runs at every corner | met |
+| full_scale_holds | 16 | @fs_nominal | transfer | met |
+| full_scale_holds_mismatch | 16 | @fs_mm | transfer, five samples a corner | met |
+| transfer_inl_typical | at most 0.15 | @inl_tt | transfer, tt | open |
+| transfer_inl_corners | at most 0.25 | @inl_corners | transfer, every corner | open |
+| checker_disturb | 0 | 0 at every corner | checker | met |
+| pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.38 % to 1.56 % largest, 1.14 % to 1.43 % smallest | pgen, every corner | met |
+| pulse_full_scale | 2.58 to 3.02 % | 2.78 % (slow) to 2.85 % (fast) | pgen, every corner | met |
+| pulse_end, pulse_power | at most 4.5 ns, 20 uW (tt) | 2.19 to 3.21 ns (fs); 17.6 uW | pgen | met |
+| flash_kickback | at most 0.1 LSB | 0.96 (fast), 1.04 (slow) | flash | open |
+| flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow | open |
+| slice_offset | at most 4 mV | 11.9 mV sigma over ten samples | slice, tt | open |
+| cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, every corner | met |
+| cell_read_margin | at least 150 mV | 252 (sf) to 342 mV, extracted core | array, every corner | met |
+| array_write_errors, array_read_disturb | 0 cells | 0, extracted core | array, every corner | met |
 
-At tt the calibrated transfer has a gain of 34.4 mV per count on column 0 (33.7, 33.9 and 34.2 mV
-on columns 1 to 3) and a bitline floor of 652 mV, from the held bitlines of the transfer bench. The
-drop per count falls from about 36 mV at low counts to 34 mV at 16, because the read device leaves
-saturation near the floor and each counted cell refills its read node from the bitline after the
-pulse. The counts are still exact at every corner without mismatch.
+Rows of the drawn core (`signoff/abecol_core.toml`, extracted netlist, a run of 6f9286e):
+
+| Row | Limit | Figure | Status |
+| --- | --- | --- | --- |
+| DRC, LVS | 0 errors, a match | 0; 586 devices and 47 ports match | met |
+| hold_droop | at most 2 mV | 1.19 (tt), 0.92 (slow), 10.74 (fast), 0.85 (sf), 4.92 mV (fs) | open |
+| precharge_ron | at most 0.7 kohm | 0.41 (tt), 0.53 (slow), 0.31 (fast), 0.40 (sf), 0.55 kohm (fs) | met |
+
+@transfer_paragraph
 
 ## How it works
 
@@ -152,7 +154,7 @@ on-resistance). Every whole-circuit bench and the `array` bench simulate the ext
 ## Running it
 
 The project needs the kit and tools of this machine (IHP SG13G2 under `PDK_ROOT`, ngspice 45,
-xschem, Icarus Verilog) and the sign-off command `signoff`, which is not part of this repository.
+xschem, Magic, Icarus Verilog) and the sign-off command `signoff`, which is not part of this repository.
 Only a run whose last line reads `SIGNOFF PASS` is signed off.
 
 The whole circuit at typical, with the calibration logic running beside the transistors, prints
@@ -196,9 +198,10 @@ Each whole-circuit bench, its simulated input-bit cycles and its runs:
 | `leak` | 2 (fixed code 15) | 1, and 1 for the planted fault | zero_column |
 
 Records longer than CI carries are make targets. `make array-mismatch` runs the array bench in
-20 fixed-seed mismatch samples at fs; the run of the bench as committed here, seeds 1 and 2
-through `signoff sim` and seeds 3 to 20 through signoff's sample deck with only the seed changed,
-gave read margins of 218.9 to 261.7 mV and no wrong cell, against the 150 mV of the project row.
+20 fixed-seed mismatch samples at fs. Its record predates the drawn core: on the schematic core,
+seeds 1 and 2 through `signoff sim` and seeds 3 to 20 through signoff's sample deck with only the
+seed changed gave read margins of 218.9 to 261.7 mV and no wrong cell, against the 150 mV of the
+project row.
 
 The locked corners pair slow transistors with cold and wcs passives and fast ones with hot and bcs
 passives. `make crossed` runs every block bench once at five crossings of the specification's
@@ -216,7 +219,13 @@ there. Its run of this tree (schematic blocks, about 81 core-minutes) gave:
 Every other block row behaves there as at the locked corners: cell_write, array_write_errors,
 array_read_disturb, cell_read_margin (232 mV or more), pulse_step, pulse_monotonic, pulse_end (4.12 ns
 at slow hot) and flash_decision are met, and flash_kickback (0.91 to 1.01 LSB) and slice_offset (11.6
-to 18.7 mV sigma, ten samples) miss as they do at the locked corners. No run stopped.
+to 18.7 mV sigma, ten samples) miss as they do at the locked corners. No run stopped. The
+block runs predate the drawn core, so `array` ran there on the schematic core.
+
+One whole-circuit run shows what the full-scale excess at ss with bcs passives does: there the
+calibration already reads 16 at code 0 and ends with `cal_fail` after 11 clocks, although every
+count and the composed product stay exact at code 0 (`transfer` at that crossing, blocks as
+schematics, extracted core). Both misses are listed in `signoff/pending`.
 
 ## Layout of the repository
 
