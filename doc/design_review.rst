@@ -115,8 +115,9 @@ faults found there, with the test that now covers each.
        memory of the previous conversion.
      - Blocks every count row
      - The converter repair above removes the memory. Every nominal corner
-       now reads 16 on every column; in slow mismatch sample 2 two
-       uncalibrated columns still read 15, which stays listed.
+       now reads 16 on every column; in one mismatch sample (tt sample 5 on
+       the extracted core) an uncalibrated column still reads 15, which
+       stays listed.
      - ``transfer`` reads sixteen open rows on every column right after
        calibration and again in the composed product; project rows
        full_scale_holds and full_scale_holds_mismatch

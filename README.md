@@ -45,13 +45,13 @@ Rows of the specification:
 
 | Row | Limit | Figure | Bench, corner | Status |
 | --- | --- | --- | --- | --- |
-| count_exact_typical | 0 counts | @tt_count | transfer, tt | met |
-| dot_exact_typical | 0 | @tt_dot | transfer, tt | met |
-| count_error_corners | at most 1 count | @corner_counts | transfer, every corner | met |
+| count_exact_typical | 0 counts | 0 | transfer, tt | met |
+| dot_exact_typical | 0 | 0 | transfer, tt | met |
+| count_error_corners | at most 1 count | 0 at each of the five corners | transfer, every corner | met |
 | count_error_mismatch | at most 1 count | @mm_counts | transfer, five samples a corner | met |
 | calibration_cycles | at most 64 | 43 | transfer, every corner and sample | met |
-| calibration_code | 1 to 14 | @cal_codes | transfer, every corner | met |
-| checkerboard | 0 cells | @checker | checker, every corner | met |
+| calibration_code | 1 to 14 | 9 (tt), 7 (slow), 9 (fast), 5 (sf), 8 (fs); 6 to 12 in the samples | transfer, every corner | met |
+| checkerboard | 0 cells | 0 at each of the five corners (128 reads each), extracted core | checker, every corner | met |
 | cycle_time | at most 50 ns | @cycle | cycle, slow | met |
 | zero_column | code 0 | @leak | leak, fast | met |
 | power | at most 0.40 mW | @power | power, tt, fixed code 8 over one composed vector | met |
@@ -62,10 +62,10 @@ Project rows of the whole circuit and the blocks:
 
 | Row | Limit | Figure | Bench, corner | Status |
 | --- | --- | --- | --- | --- |
-| full_scale_holds | 16 | @fs_nominal | transfer | met |
-| full_scale_holds_mismatch | 16 | @fs_mm | transfer, five samples a corner | met |
-| transfer_inl_typical | at most 0.15 | @inl_tt | transfer, tt | open |
-| transfer_inl_corners | at most 0.25 | @inl_corners | transfer, every corner | open |
+| full_scale_holds | 16 | 16 at each of the five corners, every column | transfer | met |
+| full_scale_holds_mismatch | 16 | 15 in tt sample 5, where column 2 held 4.8 mV less drop than the calibrated column 0; 16 in the other samples | transfer, five samples a corner | open |
+| transfer_inl_typical | at most 0.15 | 0.27 | transfer, tt | open |
+| transfer_inl_corners | at most 0.25 | 0.27 (tt), 0.16 (slow), 0.31 (fast), 0.18 (sf), 0.22 (fs) | transfer, every corner | open |
 | checker_disturb | 0 | 0 at every corner | checker | met |
 | pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.38 % to 1.56 % largest, 1.14 % to 1.43 % smallest | pgen, every corner | met |
 | pulse_full_scale | 2.58 to 3.02 % | 2.78 % (slow) to 2.85 % (fast) | pgen, every corner | met |
@@ -85,7 +85,11 @@ Rows of the drawn core (`signoff/abecol_core.toml`, extracted netlist, a run of 
 | hold_droop | at most 2 mV | 1.19 (tt), 0.92 (slow), 10.74 (fast), 0.85 (sf), 4.92 mV (fs) | open |
 | precharge_ron | at most 0.7 kohm | 0.41 (tt), 0.53 (slow), 0.31 (fast), 0.40 (sf), 0.55 kohm (fs) | met |
 
-@transfer_paragraph
+At tt the calibrated transfer has a gain of 34.6 mV per count on column 0 (33.9, 34.2 and 34.4 mV
+on columns 1 to 3) and a bitline floor of 646 mV, from the held bitlines of the transfer bench on
+the extracted core. The drop per count falls from about 36 mV at low counts to 34 mV at 16, because
+the read device leaves saturation near the floor and each counted cell refills its read node from
+the bitline after the pulse. The counts are still exact at every corner without mismatch.
 
 ## How it works
 
