@@ -48,13 +48,13 @@ Rows of the specification:
 | count_exact_typical | 0 counts | 0 | transfer, tt | met |
 | dot_exact_typical | 0 | 0 | transfer, tt | met |
 | count_error_corners | at most 1 count | 0 at each of the five corners | transfer, every corner | met |
-| count_error_mismatch | at most 1 count | @mm_counts | transfer, five samples a corner | met |
+| count_error_mismatch | at most 1 count | 1 at most in each of the 25 samples; calibrated codes 6 to 12 | transfer, five samples a corner | met |
 | calibration_cycles | at most 64 | 43 | transfer, every corner and sample | met |
 | calibration_code | 1 to 14 | 9 (tt), 7 (slow), 9 (fast), 5 (sf), 8 (fs); 6 to 12 in the samples | transfer, every corner | met |
 | checkerboard | 0 cells | 0 at each of the five corners (128 reads each), extracted core | checker, every corner | met |
 | cycle_time | at most 50 ns | @cycle | cycle, slow | met |
-| zero_column | code 0 | @leak | leak, fast | met |
-| power | at most 0.40 mW | @power | power, tt, fixed code 8 over one composed vector | met |
+| zero_column | code 0 | 0, a zero column converted right after a full-scale one | leak, fast | met |
+| power | at most 0.40 mW | 0.341 mW | power, tt, fixed code 8 over one composed vector | met |
 | model_agreement, model_dot_rms | | not built | | open |
 | logic_bench, logic_reset, flow_* | | not built (the logic's own Icarus test passes 47 of 47 checks) | | open |
 
