@@ -52,7 +52,7 @@ Rows of the specification:
 | calibration_cycles | at most 64 | 43 | transfer, every corner and sample | met |
 | calibration_code | 1 to 14 | 9 (tt), 7 (slow), 9 (fast), 5 (sf), 8 (fs); 6 to 12 in the samples | transfer, every corner | met |
 | checkerboard | 0 cells | 0 at each of the five corners (128 reads each), extracted core | checker, every corner | met |
-| cycle_time | at most 50 ns | @cycle | cycle, slow | met |
+| cycle_time | at most 50 ns | 45.15 ns, extracted core | cycle, slow | met |
 | zero_column | code 0 | 0, a zero column converted right after a full-scale one | leak, fast | met |
 | power | at most 0.40 mW | 0.341 mW | power, tt, fixed code 8 over one composed vector | met |
 | model_agreement, model_dot_rms | | not built | | open |
@@ -180,16 +180,12 @@ All tests, as CI runs them (netlists and logic, the logic's unit test, the measu
 Rows of the specification that are not met yet, and parts not built yet, are listed with their
 figures in `signoff/pending`, which `make check` prints at the end.
 
-`make check` on this tree was not timed in full. The CI run of e157648 (a clean clone with an empty
-HOME, 8 cores) had run for 125 minutes when this was written, with three mismatch samples and the block
-benches still running, and other simulations had taken about 140 core-minutes of the machine beside
-it. There a checker
-run took about 73 minutes (44 cycles then) and a transfer run 13 to 16 minutes with eight runs side
-by side, about 75 s of one core for each input-bit cycle. This tree drops ten checker cycles, ten
-power cycles and about 60 core-minutes of block benches and a planted fault's reruns against
-e157648, so we expect `make check` to take 100 to 110 minutes: over the 75 minutes aimed at, and
-inside the 120 that CI allows. Each whole-circuit cycle costs about 4,000 Newton iterations at
-ngspice's default charge tolerance, and the looser tolerance that cost 3,200 stopped runs.
+The rehearsal of 5cd62b0 (a clean clone with an empty HOME, 8 cores) ran `make check` in 99 minutes
+(716 core-minutes), over the 75 minutes aimed at and inside the 120 that CI allows; a few of our own
+simulations ran beside it. It ended on one row missing from the pending list (full_scale_holds_mismatch,
+added since), so its run stopped before `signoff/abecol_core.toml`, which took about 4 minutes in a
+separate run of 6f9286e. A checker run takes about 50 minutes and a transfer run 13 to 18 minutes
+with eight runs side by side.
 
 Each whole-circuit bench, its simulated input-bit cycles and its runs:
 
