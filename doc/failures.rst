@@ -81,6 +81,14 @@ Array bench probed the schematic's names
    ``.save`` lines but not those built in a ``.control`` loop, so every
    measure would have failed. The bench now uses the extracted names.
 
+Core configuration listed unlaid neighbours
+   The core's own configuration first listed the row drivers, write drivers
+   and mux as cells because its bench uses them as the core's neighbours. In
+   a configuration of kind analog every listed cell needs a layout, so both
+   core rows failed with "has no layout yet" although their figures were
+   fine. The bench now includes those netlists itself, and only the core and
+   its bitcell are cells there.
+
 Hold droop over budget at fast and fs (open)
    With every cell storing 1, the read device M7 is on and the off wordline
    device M8 (1/0.6 um) carries the whole bitline voltage, about 12 nA a cell
