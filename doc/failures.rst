@@ -317,6 +317,33 @@ Calibration at the bottom of the trim range
    against whole-circuit runs (now a 9.3 um square and 1.92 um units), and
    the whole circuit calibrates to code 5 at tt.
 
+Whole circuit
+-------------
+
+An uncalibrated column read 15 for 16 (open)
+   Calibration trims on column 0 alone and keeps one code above the shortest
+   passing one, so every other column relies on that step. In the CI
+   rehearsal column 2 of tt sample 5 read 15 at sixteen open rows with the
+   calibrated code 9, while holding 4.8 mV less drop than column 0. Three
+   attempts so far:
+
+   1. The converter repair (no latch memory) made every nominal corner read
+      16 on every column, but slow sample 2 still read 15 in the CI run of
+      e157648 (schematic core).
+   2. The pulse generator's capacitor-ratio end point with a tracking end
+      stage moved the miss to tt sample 5 (the rehearsal of 5cd62b0).
+   3. The held bitlines of that sample show why the step does not cover 4.8
+      mV. At the decks' 100 ps step ceiling the code-9 pulse came out only
+      14 ps longer than the code-8 one (2071.7 against 2057.5 ps), and the
+      calibration's trial codes gave bitline drops of 533.2, 540.2, 547.2
+      and 550.2 mV for codes 6 to 9 on column 0, so the last step was 3 mV
+      instead of about 8. Rerun by hand at a 50 ps ceiling (same sample and
+      netlist), the code-9 pulse is 2097.7 ps, column 2 holds 551.0 mV and
+      every column reads 16; the code-8 pulse hardly moves (2057.1 ps). So
+      the miss is the solver placing the pulse end, not the design. The
+      50 ps ceiling costs 1.26 times the CPU time of a transfer run (1,038
+      against 821 s), about 14 more minutes of CI, so it was not kept.
+
 Logic and benches
 -----------------
 

@@ -63,7 +63,7 @@ Project rows of the whole circuit and the blocks:
 | Row | Limit | Figure | Bench, corner | Status |
 | --- | --- | --- | --- | --- |
 | full_scale_holds | 16 | 16 at each of the five corners, every column | transfer | met |
-| full_scale_holds_mismatch | 16 | 15 in tt sample 5, where column 2 held 4.8 mV less drop than the calibrated column 0; 16 in the other samples | transfer, five samples a corner | open |
+| full_scale_holds_mismatch | 16 | 15 in tt sample 5, where column 2 held 4.8 mV less drop than the calibrated column 0 and the 100 ps step ceiling shortened the code-9 pulse by 26 ps (16 on every column at 50 ps, run by hand); 16 in the other samples | transfer, five samples a corner | open |
 | transfer_inl_typical | at most 0.15 | 0.27 | transfer, tt | open |
 | transfer_inl_corners | at most 0.25 | 0.27 (tt), 0.16 (slow), 0.31 (fast), 0.18 (sf), 0.22 (fs) | transfer, every corner | open |
 | checker_disturb | 0 | 0 at every corner | checker | met |
@@ -180,12 +180,11 @@ All tests, as CI runs them (netlists and logic, the logic's unit test, the measu
 Rows of the specification that are not met yet, and parts not built yet, are listed with their
 figures in `signoff/pending`, which `make check` prints at the end.
 
-The rehearsal of 5cd62b0 (a clean clone with an empty HOME, 8 cores) ran `make check` in 99 minutes
-(716 core-minutes), over the 75 minutes aimed at and inside the 120 that CI allows; a few of our own
-simulations ran beside it. It ended on one row missing from the pending list (full_scale_holds_mismatch,
-added since), so its run stopped before `signoff/abecol_core.toml`, which took about 4 minutes in a
-separate run of 6f9286e. A checker run takes about 50 minutes and a transfer run 13 to 18 minutes
-with eight runs side by side.
+CI of commit e26c1e0 (the rehearsal's tree with this list and the documents updated) passed in 5,430 s,
+about 91 minutes on 8 cores, over the 75 minutes aimed at and inside the 120 that CI allows. The
+rehearsal of 5cd62b0 (a clean clone with an empty HOME, 8 cores, a few of our own simulations beside
+it) ran `make check` in 99 minutes, 716 core-minutes. A checker run takes about 50 minutes and a
+transfer run 13 to 18 minutes with eight runs side by side.
 
 Each whole-circuit bench, its simulated input-bit cycles and its runs:
 
