@@ -100,7 +100,39 @@ Hold droop over budget at fast and fs (open)
    0.5/2 um leaks 4.9 nA and loses 27 % of the cell current, and two
    0.7/0.3 um devices in series leak 1.7 nA and lose 4 %, but each is then
    under the 0.6 um^2 that the architecture's current-mismatch budget asks
-   of a read device. The cell is unchanged so far.
+   of a read device. Three attempts followed, each on the schematic core
+   first (11.29 mV at fast and 5.36 mV at fs with the present cell):
+
+   1. A thick-oxide M8 (sg13_hv_nmos 2.5/0.45 um, one finger) cut a stack's
+      leak from 12.3 nA to 0.02 nA at fast with the cell current within 3 %,
+      yet the droop was still 3.34 and 2.77 mV. After the write, each read
+      node keeps charging from the bitline through M7 below threshold, so
+      the rest of the droop scales with the read node's capacitance.
+   2. The same device as 1.34/0.45 um in two fingers on one drain (0.60
+      um^2), with the pulse generator's replicas matched and its ramp and
+      trim capacitors enlarged (7.0 um square, 1.56 um units) to restore the
+      full scale, which the 5 % lower cell current had taken from 2.805 % to
+      2.616 % of VDD at tt. Droop on the extracted core: 0.97 mV tt, 0.76
+      slow, 1.62 fast, 0.66 sf, 1.32 fs, with DRC clean, LVS matched and the
+      row pitch grown from 4.92 to 5.75 um; the pgen rows stay met (steps
+      up to 1.74 %, end up to 3.65 ns). But a stored-0 read node no longer
+      leaks to VSS, so it floats up to about 0.19 V at fast and refills from
+      the bitline after every pulse, and a zero column converted after a
+      full-scale one lost 6.44 mV of ``vin`` instead of 1.47 mV (leak, fast,
+      still code 0). That charge depends on how many open rows store 0, so
+      it lands on the counts as the droop did. The whole circuit has not
+      been run with this cell, and it is not merged.
+   3. Attempt 2 with a 0.15/0.45 um thick-oxide clamp from the read node to
+      VSS gated by ``qb``: a stored 0's charge in a 16-cell stand-alone test
+      fell from 12.2 to 2.9 mV (8.1 with the present cell), but the core's
+      droop rose to 2.08 mV at fast (1.99 mV with the clamp's drain merged
+      into M8's). Not kept. A thin always-off leaker on the read node
+      instead brought the stored-0 charge back but raised a cell's droop
+      from 2.38 to 5.60 mV in the same test.
+
+   The cell is unchanged. In this stack order the droop needs an off M8
+   leaking well under 1 nA, and the zero cells then need their read node
+   held some other way.
 
 Pulse generator
 ---------------

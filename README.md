@@ -82,7 +82,7 @@ Rows of the drawn core (`signoff/abecol_core.toml`, extracted netlist, a run of 
 | Row | Limit | Figure | Status |
 | --- | --- | --- | --- |
 | DRC, LVS | 0 errors, a match | 0; 586 devices and 47 ports match | met |
-| hold_droop | at most 2 mV | 1.19 (tt), 0.92 (slow), 10.74 (fast), 0.85 (sf), 4.92 mV (fs) | open |
+| hold_droop | at most 2 mV | 1.19 (tt), 0.92 (slow), 10.74 (fast), 0.85 (sf), 4.92 mV (fs); a thick-oxide wordline device meets it (1.62 mV at fast) but lets zero cells take four times the charge, so it waits for whole-circuit runs | open |
 | precharge_ron | at most 0.7 kohm | 0.41 (tt), 0.53 (slow), 0.31 (fast), 0.40 (sf), 0.55 kohm (fs) | met |
 
 At tt the calibrated transfer has a gain of 34.6 mV per count on column 0 (33.9, 34.2 and 34.4 mV
