@@ -106,12 +106,12 @@ C {lab_pin.sym} 540 200 0 0 {name=l57 sig_type=std_logic lab=wwl}
 N 620 200 660 200 {lab=VSS}
 C {lab_pin.sym} 660 200 0 0 {name=l59 sig_type=std_logic lab=VSS}
 T {writes in half a clock at sf, 1.08 V, -20 C} 670 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=M7
-l=1.35u
-w=1.2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M7
+l=2.5u
+w=0.3u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
 N 1220 -130 1220 -160 {lab=rbl}
@@ -122,7 +122,7 @@ N 1180 -100 1140 -100 {lab=q}
 C {lab_pin.sym} 1140 -100 0 0 {name=l67 sig_type=std_logic lab=q}
 N 1220 -100 1260 -100 {lab=VSS}
 C {lab_pin.sym} 1260 -100 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {thick oxide sets about 16 uA at tt and stays saturated down to the bitline floor, and its read node refills only to about 0.5 V, below the floor; 1.6 um2 for the 2 % sigma; replicated by the pulse generator} 1270 -110 0 0 0.2 0.2 {}
+T {sets about 16 uA at tt; 0.75 um2 for the 2 % sigma, small gate so q and the read node settle fast; replicated by the pulse generator} 1270 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M8
 l=0.6u
 w=1u
