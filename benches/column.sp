@@ -170,11 +170,11 @@ while count < 16
   let steps[count] = drops[count + 1] - drops[count]
   let count = count + 1
 end
-echo "drops_mv = $&drops"
-echo "steps_mv = $&steps"
 
 * straight line through all seventeen counts, least squares
 if ok = 1
+  echo "drops_mv = $&drops"
+  echo "steps_mv = $&steps"
   let count_mean = mean(counts)
   let drop_mean = mean(drops)
   let gain_mv = mean((counts - count_mean) * (drops - drop_mean)) / mean((counts - count_mean) * (counts - count_mean))
