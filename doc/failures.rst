@@ -56,6 +56,47 @@ Checkerboard errors at fs in the first cut
    hysteresis and whose solver settings stopped runs; the rebuilt whole
    circuit's checker result is in the README.
 
+Read compresses near the floor (open)
+   The drop per count is flat at about 37.7 mV up to count 7 and falls to
+   31.2 mV at count 16 (``column`` bench, tt, schematic core, code 8), an
+   INL of 0.34 LSB there and 0.25 to 0.40 over the corners; the transfer
+   gives 0.27 at tt and 0.31 at fast on the extracted core. Single-stack
+   runs at tt show both causes: with ``q`` at VDD a cell's packet falls
+   8.4 % from a bitline at 1.2 V to one at 0.65 V, because M7's current
+   falls from 16.5 to 15.3 uA and the read node, which refills from the
+   bitline after the pulse to about 0.95 V, takes 6.2 instead of 7.7 fC once
+   the bitline is below that (near count 8). Three attempts:
+
+   1. The converter repair took the transfer's figure from 0.31 to 0.21 on
+      the schematic core, by removing the converter's memory from the held
+      bitlines; the compression itself stayed.
+   2. A thick-oxide PMOS gate capacitor on each bitline (7.6 um square,
+      gate at VSS) with the cap_cmim cut to a 22.3 um square, so that the
+      bitline's capacitance falls as it falls: 0.34 to 0.23 at tt and 0.40
+      to 0.35 at fast (``column``). The gate capacitance only drops below
+      about 0.7 V, so it flattens counts 13 to 16 but not the knee near
+      count 8, and it takes the integrating capacitor under the 1 pF of the
+      specification. Not kept.
+   3. A thick-oxide read device M7 (sg13_hv_nmos 1.2/1.35 um, with the pulse
+      generator's five replicas matched and its ramp capacitor enlarged to a
+      7.3 um square) stays saturated down to the floor, and its read node
+      refills only to about 0.52 V, below the floor, so the refill no longer
+      depends on the bitline: 0.041 at tt, 0.106 at fast and 0.040 at slow
+      (``column``). A zero column still reads 0 at fast (leak, schematic).
+      But the thick-oxide current moves more over the corners (0.6 of tt at
+      slow against 0.78 for the thin device), the pulse generator's fixed
+      end delays do not follow it, and the untrimmed full scale fell to
+      2.49 % at slow and 2.55 % at sf against 2.58 %; a larger ramp
+      capacitor would push the slow code-15 end (4.41 ns) past 4.5 ns. Its
+      current mismatch is estimated at 1.74 % sigma against about 1.0 % now
+      (no mismatch run), and M7 would need its own thick-oxide island in the
+      drawn cell. Not kept.
+
+   A PMOS that refills the read node from VDD instead of the bitline was
+   screened in a single-stack run and is worse (the packet falls 17 % at
+   0.65 V), because M7 then conducts backward into any bitline below VDD
+   minus a threshold.
+
 Drawn core
 ----------
 

@@ -64,7 +64,7 @@ Project rows of the whole circuit and the blocks:
 | --- | --- | --- | --- | --- |
 | full_scale_holds | 16 | 16 at each of the five corners, every column | transfer | met |
 | full_scale_holds_mismatch | 16 | 15 in tt sample 5, where column 2 held 4.8 mV less drop than the calibrated column 0 and the 100 ps step ceiling shortened the code-9 pulse by 26 ps (16 on every column at 50 ps, run by hand); 16 in the other samples | transfer, five samples a corner | open |
-| transfer_inl_typical | at most 0.15 | 0.27 | transfer, tt | open |
+| transfer_inl_typical | at most 0.15 | 0.27; a thick-oxide read device gives 0.041 on the `column` bench but takes the pulse's full scale out of its window at slow and sf, so it is not kept | transfer, tt | open |
 | transfer_inl_corners | at most 0.25 | 0.27 (tt), 0.16 (slow), 0.31 (fast), 0.18 (sf), 0.22 (fs) | transfer, every corner | open |
 | checker_disturb | 0 | 0 at every corner | checker | met |
 | pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.38 % to 1.56 % largest, 1.14 % to 1.43 % smallest | pgen, every corner | met |
@@ -195,6 +195,14 @@ Each whole-circuit bench, its simulated input-bit cycles and its runs:
 | `cycle` | 12 | 1 | cycle_time |
 | `power` | 7 (fixed code 8) | 1 | power |
 | `leak` | 2 (fixed code 15) | 1, and 1 for the planted fault | zero_column |
+
+The `column` bench reads one column of the schematic core at a fixed trim code with 0 to 16 open
+rows, one pulse each, and prints the held drop per count and its nonlinearity on the transfer's
+definition (`signoff sim signoff/abecol.toml column --corner tt --samples 0`, about 6 minutes). No row
+judges it, so CI does not run it. At code 8 it gives 0.34 LSB at tt, 0.25 at slow, 0.40 at fast (code
+9), 0.33 at sf and 0.31 at fs, with the drop per count flat at about 37.7 mV up to count 7 and 31.2 mV
+at count 16 at tt. It fits all seventeen counts, while the transfer sees fewer counts near the top,
+which is why it reads higher.
 
 Records longer than CI carries are make targets. `make array-mismatch` runs the array bench in
 20 fixed-seed mismatch samples at fs. Its record predates the drawn core: on the schematic core,
