@@ -278,7 +278,36 @@ Full scale off at the crossed corners (open)
    there, so code 0 still gave 2.76 % of VDD per cell, within the 2.73 % to
    2.77 % at which typical first reads 16. The steps grew to 1.67 % at tt and
    1.79 % at fast, against 2.2 %, and every calibration would be coarser, so
-   the change was not kept.
+   the change was not kept (attempt 1).
+
+   Probe runs of the pgen bench's circuit at code 8 and tt showed where the
+   width goes: of a 2.1 ns wordline only 0.93 ns tracked the MIM, about
+   0.47 ns was ramp time spent on junction and wire load, and 0.9 ns was
+   gate delay (comparator, NAND, the eight end inverters and the output
+   path, less the start path).
+
+   Attempt 2 removed the eight end inverters, delayed only the wordline's
+   rise by four inverters from ``hold``, narrowed the trim gates to 0.3 um,
+   grew the units to 1.6 um squares and the ramp capacitor to an 8.85 um
+   square. pulse_full_scale then held at all ten corners (2.618 % at slow
+   hot to 2.978 % at fast cold), but the one whole-circuit transfer at tt
+   calibrated to code 7 instead of 9: the whole circuit gave 2.866 % per
+   cell at code 8 against the bench's 2.818 %, because a start delay taken
+   from ``hold`` moved the width by 1 % for the 25 ps by which ``pre``
+   trails ``hold`` in the whole circuit, while the ramp waits for both.
+   Giving each trim bit one gate instead of one per unit removed 19 fF of
+   junction but made the trim non-binary (code 7 to 8 stepped -0.38 % at tt).
+
+   Attempt 3 starts the wordline from ``discharge``, the replicas' own
+   wordline gate, with no start inverters and an 8.8 um ramp capacitor, and
+   the same skew no longer moves the width. On the pgen bench (schematic) the
+   full scale is 2.813 % tt, 2.646 slow, 2.959 fast, 2.738 sf, 2.828 fs,
+   2.606 slow hot, 2.981 fast cold, 2.948 fast low hot, 2.849 slow bcs and
+   2.739 % fast wcs, every one inside 2.58 % to 3.02 %; the largest step is
+   1.50 %, the smallest 1.28 %, the code-15 end 3.42 ns at fs (4.45 ns at
+   slow hot) and the power 18.2 uW at tt. Its whole-circuit calibration
+   codes have not been run, so it is not merged yet; the margins at slow hot
+   (1.0 %) and fast cold (1.3 %) are thin.
 
 Full scale set for the stand-in stack
    The new ``pgen`` bench reads a real bitcell through the row driver, which

@@ -232,7 +232,10 @@ block runs predate the drawn core, so `array` ran there on the schematic core.
 One whole-circuit run shows what the full-scale excess at ss with bcs passives does: there the
 calibration already reads 16 at code 0 and ends with `cal_fail` after 11 clocks, although every
 count and the composed product stay exact at code 0 (`transfer` at that crossing, blocks as
-schematics, extracted core). Both misses are listed in `signoff/pending`.
+schematics, extracted core). Both misses are listed in `signoff/pending`. A pulse generator that
+starts the wordline from the replicas' own wordline gate and has no end inverters holds the full
+scale within 2.606 % to 2.981 % over all ten corners on its own bench, but it has not been through
+the whole circuit yet and is not in this tree (`doc/failures.rst`, pulse generator).
 
 ## Layout of the repository
 
