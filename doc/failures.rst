@@ -491,6 +491,19 @@ CI took 119 minutes
    through at a 100 ps ceiling. The decks keep the sine clock and go back to
    100 ps.
 
+CI still over 75 minutes (open)
+   CI of e26c1e0 passed in 5,430 s with the extracted core in, against the
+   75 minutes aimed at. Three attempts so far: fewer simulated cycles (the
+   checker at a fixed code without calibration, the transfer's weights
+   written in row groups, every bench ending half a clock after its last
+   sample) with KLU and trtol 3; the sine logic clock, which is kept; and a
+   200 ps step ceiling with trtol 5, which stopped runs and was reverted.
+   The 30 transfer runs (13 cycles each, 5.4 of them calibration) and the
+   five checker runs (42 cycles each) take about 700 core-minutes, so eight
+   cores need about 90 minutes. The pulse end needs the 100 ps ceiling or
+   finer (see the uncalibrated column below), so a longer step is no way
+   out either.
+
 Weights written while a cycle was being converted
    The first version of the new transfer sequence wrote its patterns right
    after the launch of the last all-ones cycle, while that cycle's columns
