@@ -501,7 +501,7 @@ CI still over 75 minutes (open)
    The 30 transfer runs (13 cycles each, 5.4 of them calibration) and the
    five checker runs (42 cycles each) take about 700 core-minutes, so eight
    cores need about 90 minutes. The pulse end needs the 100 ps ceiling or
-   finer (see the uncalibrated column below), so a longer step is no way
+   finer (see "An uncalibrated column read 15 for 16"), so a longer step is no way
    out either.
 
 Weights written while a cycle was being converted
