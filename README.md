@@ -235,7 +235,8 @@ count and the composed product stay exact at code 0 (`transfer` at that crossing
 schematics, extracted core). Both misses are listed in `signoff/pending`. A pulse generator that
 starts the wordline from the replicas' own wordline gate and has no end inverters holds the full
 scale within 2.606 % to 2.981 % over all ten corners on its own bench, but it has not been through
-the whole circuit yet and is not in this tree (`doc/failures.rst`, pulse generator).
+the whole circuit's mismatch samples yet and is not in this tree. At the five locked corners it
+calibrates to codes 7 to 10 with every count exact (`doc/failures.rst`, pulse generator).
 
 ## Layout of the repository
 
