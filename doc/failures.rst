@@ -155,7 +155,10 @@ Hold droop over budget at fast and fs (open)
       full scale, which the 5 % lower cell current had taken from 2.805 % to
       2.616 % of VDD at tt. Droop on the extracted core: 0.97 mV tt, 0.76
       slow, 1.62 fast, 0.66 sf, 1.32 fs, with DRC clean, LVS matched and the
-      row pitch grown from 4.92 to 5.75 um; the pgen rows stay met (steps
+      row pitch grown from 4.92 to 5.75 um (the first drawn thick-oxide
+      island failed M1.c1 144 times, a source contact 0.01 um past its VSS
+      line and the read contact at a line end, both moved or widened); the
+      pgen rows stay met (steps
       up to 1.74 %, end up to 3.65 ns). But a stored-0 read node no longer
       leaks to VSS, so it floats up to about 0.19 V at fast and refills from
       the bitline after every pulse, and a zero column converted after a

@@ -64,7 +64,7 @@ Project rows of the whole circuit and the blocks:
 | --- | --- | --- | --- | --- |
 | full_scale_holds | 16 | 16 at each of the five corners, every column | transfer | met |
 | full_scale_holds_mismatch | 16 | 15 in tt sample 5, where column 2 held 4.8 mV less drop than the calibrated column 0 and the 100 ps step ceiling shortened the code-9 pulse by 26 ps (16 on every column at 50 ps, run by hand); 16 in the other samples | transfer, five samples a corner | open |
-| transfer_inl_typical | at most 0.15 | 0.27; a thick-oxide read device gives 0.041 on the `column` bench but takes the pulse's full scale out of its window at slow and sf, so it is not kept | transfer, tt | open |
+| transfer_inl_typical | at most 0.15 | 0.27; a thick-oxide read device gives 0.041 on the `column` bench (schematic core, run by hand) but takes the pulse's full scale out of its window at slow and sf, so it is not kept | transfer, tt | open |
 | transfer_inl_corners | at most 0.25 | 0.27 (tt), 0.16 (slow), 0.31 (fast), 0.18 (sf), 0.22 (fs) | transfer, every corner | open |
 | checker_disturb | 0 | 0 at every corner | checker | met |
 | pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.38 % to 1.56 % largest, 1.14 % to 1.43 % smallest | pgen, every corner | met |
@@ -181,7 +181,9 @@ Rows of the specification that are not met yet, and parts not built yet, are lis
 figures in `signoff/pending`, which `make check` prints at the end.
 
 CI of commit e26c1e0 (the rehearsal's tree with this list and the documents updated) passed in 5,430 s,
-about 91 minutes on 8 cores, over the 75 minutes aimed at and inside the 120 that CI allows. The
+about 91 minutes on 8 cores, over the 75 minutes aimed at and inside the 120 that CI allows; a
+clean-clone `.ci/run` of b1848e2 on this machine's 8 cores, with nothing beside it, took 101 minutes
+47 seconds, and its circuits and decks are those of e26c1e0. The
 rehearsal of 5cd62b0 (a clean clone with an empty HOME, 8 cores, a few of our own simulations beside
 it) ran `make check` in 99 minutes, 716 core-minutes. A checker run takes about 50 minutes and a
 transfer run 13 to 18 minutes with eight runs side by side.
@@ -196,13 +198,15 @@ Each whole-circuit bench, its simulated input-bit cycles and its runs:
 | `power` | 7 (fixed code 8) | 1 | power |
 | `leak` | 2 (fixed code 15) | 1, and 1 for the planted fault | zero_column |
 
-The `column` bench reads one column of the schematic core at a fixed trim code with 0 to 16 open
-rows, one pulse each, and prints the held drop per count and its nonlinearity on the transfer's
-definition (`signoff sim signoff/abecol.toml column --corner tt --samples 0`, about 6 minutes). No row
-judges it, so CI does not run it. At code 8 it gives 0.34 LSB at tt, 0.25 at slow, 0.40 at fast (code
-9), 0.33 at sf and 0.31 at fs, with the drop per count flat at about 37.7 mV up to count 7 and 31.2 mV
-at count 16 at tt. It fits all seventeen counts, while the transfer sees fewer counts near the top,
-which is why it reads higher.
+The `column` bench reads one column at a fixed trim code with 0 to 16 open rows, one pulse each, and
+prints the held drop per count and its nonlinearity on the transfer's definition. Through `signoff
+sim signoff/abecol.toml column --corner tt --samples 0` (about 7 minutes) it runs on the extracted
+core and gives 0.32 LSB at tt and code 8, with steps of 36.5 mV at the first count falling to 30.5 mV
+at the sixteenth (a run of b1848e2). Run by hand on the schematic core it gives 0.34 at tt, 0.25 at
+slow, 0.40 at fast (code 9), 0.33 at sf and 0.31 at fs. No row judges it, so CI does not run it. It
+reads higher than the transfer, which sees fewer counts near the top: fitted over only the counts
+that the transfer gives column 0, the schematic-core figure at tt is 0.31, against 0.26 from a
+transfer run on the schematic core before the core lost its wire loads.
 
 Records longer than CI carries are make targets. `make array-mismatch` runs the array bench in
 20 fixed-seed mismatch samples at fs. Its record predates the drawn core: on the schematic core,
