@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := abecol_bitcell abecol_pgen abecol_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout layout-png rtl rtl-test test check signoff clean array-mismatch crossed
+.PHONY: all netlist layout layout-png rtl rtl-test model-test test check signoff clean array-mismatch crossed
 
 all: netlist rtl layout
 
@@ -49,6 +49,18 @@ rtl-test: build/rtl/ctrl_tb.vvp
 	vvp -n $< | tee build/rtl/ctrl_tb.log
 	@grep -q "^ctrl_tb: [0-9]* passed, 0 failed" build/rtl/ctrl_tb.log
 
+# real-number model against its own equations, on hand-written parameters
+MODEL := $(addprefix model/,abecol_model_params.sv abecol_rows_model.sv abecol_pgen_model.sv \
+  abecol_write_model.sv abecol_core_model.sv abecol_mux_model.sv abecol_flash_model.sv abecol_model.sv)
+
+build/model/model_tb.vvp: $(MODEL) benches/abecol_timing.sv tests/model/model_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL) benches/abecol_timing.sv tests/model/model_tb.sv
+
+model-test: build/model/model_tb.vvp
+	vvp -n $< +abecol_params=tests/cases/model_params.txt | tee build/model/model_tb.log
+	@grep -q "^model_tb: [0-9]* passed, 0 failed" build/model/model_tb.log
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -62,7 +74,7 @@ signoff: all
 	@echo "== rows still open (signoff/pending)"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-check: all rtl-test test signoff
+check: all rtl-test model-test test signoff
 
 # xschem wants its own folder, or parallel runs exit 1 with no netlist
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
