@@ -21,7 +21,8 @@ module abecol_timing (
         forever #HALF clk = ~clk;
     end
 
-    always @(clk) begin
+    // clk leaving x at time zero is no edge
+    always @(clk) if ($time > 0) begin
         half_clock = (half_clock + 1) % 16;
         if (half_clock == 0)
             cycle++;
