@@ -8,9 +8,10 @@ PYTHON ?= python3
 LEAVES := abecol_bitcell abecol_pgen abecol_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout layout-png rtl rtl-test test check signoff clean array-mismatch crossed
+.PHONY: all netlist layout layout-png rtl rtl-test logic-netlist flow test check signoff clean \
+  array-mismatch crossed
 
-all: netlist rtl layout
+all: netlist rtl logic-netlist layout
 
 netlist: $(NETLISTS)
 
@@ -31,7 +32,8 @@ layout-png: build/layout/abecol_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/abecol_core.png -r layout/plot_core.py
 
 # logic: one bench-side host per whole-circuit bench, each with its own sequence
-RTL := rtl/abecol_phase.sv rtl/abecol_ctrl.sv rtl/abecol_compose.sv
+RTL := rtl/abecol_clock_gate.sv rtl/abecol_phase.sv rtl/abecol_hold.sv rtl/abecol_ctrl.sv \
+  rtl/abecol_compose.sv rtl/abecol_logic.sv
 HOSTS := TRANSFER CHECKER CYCLE LEAK POWER
 
 rtl: $(HOSTS:%=build/rtl/host_%.vvp)
@@ -39,6 +41,15 @@ rtl: $(HOSTS:%=build/rtl/host_%.vvp)
 build/rtl/host_%.vvp: $(RTL) benches/abecol_host.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -DBENCH_$* -o $@ $(RTL) benches/abecol_host.sv
+
+# the logic mapped to the kit's cells at the typical Liberty, for the power bench
+LIBERTY_TYPICAL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+logic-netlist: build/logic/abecol_logic.v
+
+build/logic/abecol_logic.v: $(RTL) flow/synth_typical.tcl
+	@mkdir -p build/logic
+	LIBERTY=$(LIBERTY_TYPICAL) RTL="$(RTL)" NETLIST=$@ yosys -q -l build/logic/synth.log -c flow/synth_typical.tcl
 
 build/rtl/ctrl_tb.vvp: $(RTL) tests/rtl/ctrl_tb.sv
 	@mkdir -p build/rtl

@@ -3,7 +3,7 @@
 //
 // The phases follow the architecture's table. They are taken from one of three copies of
 // the clock, on time, 0.5 ns early or 0.5 ns late, so that skew needs no delay inside the
-// Verilog. The host talks to the array through abecol_ctrl. Every conversion that the logic
+// Verilog. The host talks to the array through abecol_logic. Every conversion that the logic
 // samples is written to host.log with the inputs that produced it, for the measurement
 // scripts. One sequence is compiled in per bench (BENCH_TRANSFER, BENCH_CHECKER, ...).
 module abecol_host (
@@ -45,7 +45,7 @@ module abecol_host (
     logic [3:0]  direct_wd = '0;
     logic        direct_we = 1'b0;
     logic [2:0]  direct_period;
-    logic        direct_launch, direct_locked;
+    logic        direct_launch;
 
     int half_clock = 15;
     int cycle = -1;
@@ -55,20 +55,18 @@ module abecol_host (
     int log_file;
     logic [15:0] x_applied = '0;
 
-    abecol_ctrl ctrl (
-        .clk, .rst_n, .pre, .therm, .host_x, .host_wwl, .host_wd, .host_we,
-        .x (ctrl_x), .wwl (ctrl_wwl), .wd (ctrl_wd), .we (ctrl_we), .trim (ctrl_trim), .cal_done, .cal_fail
+    abecol_logic logic_block (
+        .clk, .rst_n, .pre, .therm, .host_x, .host_wwl, .host_wd, .host_we, .start,
+        .x (ctrl_x), .wwl (ctrl_wwl), .wd (ctrl_wd), .we (ctrl_we), .trim (ctrl_trim), .cal_done, .cal_fail,
+        .dot, .valid
     );
-
-    abecol_compose composer (.clk, .rst_n, .pre, .therm, .start, .dot, .valid);
 
     assign trim = trim_forced ? trim_value : ctrl_trim;
 
-    // Benches that need no calibration hold abecol_ctrl in reset and drive the pins here,
-    // on the same edges as abecol_ctrl once it is calibrated.
+    // Benches that need no calibration hold abecol_logic in reset and drive the pins here,
+    // on the same edges as abecol_logic once it is calibrated.
     abecol_phase direct_phase (
-        .clk (clk), .rst_n (direct), .pre, .period (direct_period), .launch (direct_launch),
-        .locked (direct_locked)
+        .clk (clk), .rst_n (direct), .pre, .period (direct_period), .launch (direct_launch)
     );
 
     always @(negedge clk) begin
@@ -136,7 +134,7 @@ module abecol_host (
         $fflush(log_file);
     endtask
 
-    // no calibration: a fixed trim code, abecol_ctrl held in reset
+    // no calibration: a fixed trim code, abecol_logic held in reset
     task automatic fixed_trim(input logic [3:0] code);
         rst_n = 1'b0;
         trim_value = code;
@@ -146,7 +144,7 @@ module abecol_host (
         $fflush(log_file);
     endtask
 
-    // host changes its requests half a clock away from the edges where abecol_ctrl takes them
+    // host changes its requests half a clock away from the edges where abecol_logic takes them
     task automatic write_row(input int row, input logic [3:0] value);
         @(posedge clk);
         host_wd = value;
@@ -191,7 +189,7 @@ module abecol_host (
         host_wd = '0;
     endtask
 
-    // one input bit: x is taken by abecol_ctrl at the launch edge of the cycle
+    // one input bit: x is taken by abecol_logic at the launch edge of the cycle
     task automatic input_bit(input logic [15:0] bits, input logic first);
         wait (half_clock == 15);
         host_x = bits;

@@ -8,41 +8,38 @@
 module abecol_ctrl (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        pre,
-    input  logic [15:0] therm,
+    input  logic [2:0]  period,
+    input  logic        launch,
+    input  logic        full,
     input  logic [15:0] host_x,
     input  logic [15:0] host_wwl,
     input  logic [3:0]  host_wd,
     input  logic        host_we,
+    input  logic        start,
     output logic [15:0] x,
     output logic [15:0] wwl,
     output logic [3:0]  wd,
     output logic        we,
     output logic [3:0]  trim,
     output logic        cal_done,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        first,
+    output logic        searching
 );
 
     typedef enum logic [1:0] {WAIT, FILL, TRIAL, DONE} state_t;
 
     state_t      state;
-    logic [2:0]  period;
-    logic        launch;
-    logic        locked;
     logic [2:0]  trial;
     logic [3:0]  below;
-    logic        full;
     logic        fill_wwl;
+    logic [3:0]  base_short;
     logic [3:0]  last_short;
-
-    abecol_phase phase (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .pre    (pre),
-        .period (period),
-        .launch (launch),
-        .locked (locked)
-    );
+    logic [4:0]  outcome;
+    logic        trial_end;
+    logic        launch_clock;
+    logic        control_clock;
+    logic        write_clock;
 
     // trial code: code 0 first, then the MSB-first search above the last code that fell short
     function automatic logic [3:0] trial_code(input logic [2:0] index, input logic [3:0] base);
@@ -55,22 +52,76 @@ module abecol_ctrl (
         endcase
     endfunction
 
-    // highest code known to fall short of 16 after this trial
-    assign last_short = (trial == 3'd0 || full) ? below : trim;
+    // code after a trial, and the fail flag after the last one
+    function automatic logic [4:0] next_code(input logic [2:0] index, input logic [3:0] base);
+        if (index != 3'd4)
+            next_code = {1'b0, trial_code(index + 3'd1, base)};
+        else if (base >= 4'd13)
+            next_code = {1'b1, 4'd15};
+        else
+            next_code = {1'b0, base + 4'd2};
+    endfunction
 
-    // column 0 of a trial is sampled as half-clock 6 starts
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Highest code known to fall short of 16 after this trial. The trial's outcome comes only
+    // half a clock before the search moves on, so the next code is prepared from the
+    // registers for either outcome and the outcome picks one.
+    assign base_short = trial == 3'd0 ? below : trim;
+    assign last_short = full ? below : base_short;
+    assign outcome = full ? next_code(trial, below) : next_code(trial, base_short);
+
+    assign searching = state == TRIAL;
+    assign trial_end = state == TRIAL && period == 3'd2 && x[0];
+
+    // Clock gates. The rising-edge gate follows the host's wordlines and runs through
+    // calibration; the falling-edge ones take the inputs at launch, and run the search
+    // and the write data only while they can change.
+    abecol_clock_gate launch_gate (.clk(~clk), .enable(launch || trial_end), .gated(launch_clock));
+
+    abecol_clock_gate control_gate (
+        .clk    (~clk),
+        .enable (state != DONE || host_wd != wd || host_we != we),
+        .gated  (control_clock)
+    );
+
+    abecol_clock_gate write_gate (
+        .clk    (clk),
+        .enable (state != DONE || host_wwl != '0 || wwl != '0),
+        .gated  (write_clock)
+    );
+
+    // write wordlines move on rising edges only
+    always_ff @(posedge write_clock or negedge rst_n) begin
         if (!rst_n)
-            full <= 1'b0;
-        else if (locked && period == 3'd2)
-            full <= &therm;
+            wwl <= '0;
+        else if (state == DONE)
+            wwl <= host_wwl;
+        else if (state == FILL && fill_wwl && period == 3'd0)
+            wwl <= '1;
+        else
+            wwl <= '0;
     end
 
-    // falling-edge side: inputs, trim, write data and the search
-    always_ff @(negedge clk or negedge rst_n) begin
+    // falling-edge side: inputs at launch, and start for the composing
+    always_ff @(posedge launch_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            x     <= '0;
+            first <= 1'b0;
+        end else begin
+            if (launch)
+                first <= start;
+            if (trial_end)
+                x <= '0;
+            else if (launch && state == TRIAL)
+                x <= '1;
+            else if (launch && state == DONE)
+                x <= host_x;
+        end
+    end
+
+    // falling-edge side: the search, the trim and the write data
+    always_ff @(posedge control_clock or negedge rst_n) begin
         if (!rst_n) begin
             state    <= WAIT;
-            x        <= '0;
             wd       <= '0;
             we       <= 1'b0;
             trim     <= '0;
@@ -96,35 +147,24 @@ module abecol_ctrl (
                     state    <= TRIAL;
                 end
 
-                TRIAL: begin
-                    if (launch)
-                        x <= '1;
-                    if (period == 3'd2 && x[0]) begin
-                        x <= '0;
-                        if (trial == 3'd0 && full) begin
-                            cal_fail <= 1'b1;
+                TRIAL: if (trial_end) begin
+                    if (trial == 3'd0 && full) begin
+                        cal_fail <= 1'b1;
+                        cal_done <= 1'b1;
+                        state    <= DONE;
+                    end else begin
+                        trim  <= outcome[3:0];
+                        below <= last_short;
+                        trial <= trial + 3'd1;
+                        if (trial == 3'd4) begin
+                            cal_fail <= outcome[4];
                             cal_done <= 1'b1;
                             state    <= DONE;
-                        end else if (trial == 3'd4) begin
-                            cal_done <= 1'b1;
-                            state    <= DONE;
-                            if (last_short >= 4'd13) begin
-                                cal_fail <= 1'b1;
-                                trim     <= 4'd15;
-                            end else begin
-                                trim <= last_short + 4'd2;
-                            end
-                        end else begin
-                            below <= last_short;
-                            trim  <= trial_code(trial + 3'd1, last_short);
-                            trial <= trial + 3'd1;
                         end
                     end
                 end
 
                 DONE: begin
-                    if (launch)
-                        x <= host_x;
                     wd <= host_wd;
                     we <= host_we;
                 end
@@ -132,18 +172,6 @@ module abecol_ctrl (
                 default: state <= WAIT;
             endcase
         end
-    end
-
-    // write wordlines move on rising edges only
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            wwl <= '0;
-        else if (state == DONE)
-            wwl <= host_wwl;
-        else if (state == FILL && fill_wwl && period == 3'd0)
-            wwl <= '1;
-        else
-            wwl <= '0;
     end
 
 endmodule

@@ -4,11 +4,12 @@
 module ctrl_tb;
 
     localparam int HALF = 3125;
+    localparam int DECISION = 1000;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        pre = 1'b0;
-    logic [15:0] therm;
+    logic [15:0] therm = '0;
     logic [15:0] host_x = '0;
     logic [15:0] host_wwl = '0;
     logic [3:0]  host_wd = '0;
@@ -27,40 +28,34 @@ module ctrl_tb;
     int clocks_since_release;
     logic [3:0] weight [16];
 
-    abecol_ctrl dut (.*);
-    abecol_compose composer (.clk, .rst_n, .pre, .therm, .start, .dot, .valid);
+    abecol_logic dut (.*);
 
-    // sensor timing controller: pre in half-clocks 0 and 1 of every sixteen
+    // sensor timing controller: pre in half-clocks 0 and 1 of every sixteen, strobes in
+    // half-clocks 5, 8, 11 and 14
     always #HALF clk = ~clk;
     always @(posedge clk or negedge clk) begin
         half_clock = (half_clock + 1) % 16;
         pre <= (half_clock == 0 || half_clock == 1);
+        if (half_clock == 5 || half_clock == 8 || half_clock == 11 || half_clock == 14)
+            therm <= #DECISION converted((half_clock - 5) / 3);
     end
 
     always @(posedge clk) if (rst_n && !cal_done) clocks_since_release++;
 
-    // behavioural array: writes on wwl, one column at a time on the converter
+    // behavioural array: writes on wwl; the converter holds the strobed column's code on
+    // therm until the next strobe, as the flash's output latches do
     for (genvar row = 0; row < 16; row++) begin : rows
         always @(posedge wwl[row]) if (we) weight[row] = wd;
     end
 
-    int column;
-    always_comb begin
-        if (half_clock >= 4 && half_clock <= 6)       column = 0;
-        else if (half_clock >= 7 && half_clock <= 9)  column = 1;
-        else if (half_clock >= 10 && half_clock <= 12) column = 2;
-        else                                           column = 3;
-    end
-
-    logic [4:0] count;
-    always_comb begin
-        count = '0;
+    function automatic logic [15:0] converted(input int column);
+        logic [4:0] count = '0;
         for (int row = 0; row < 16; row++)
             count += 5'(x[row] & weight[row][column]);
         if (count == 16 && trim < shortest)
             count = 5'd15;
-        therm = (count == 0) ? 16'h0 : 16'hffff >> (16 - count);
-    end
+        return (count == 0) ? 16'h0 : 16'hffff >> (16 - count);
+    endfunction
 
     task automatic check(input string what, input logic ok);
         checks++;
@@ -97,14 +92,15 @@ module ctrl_tb;
                  clocks_since_release);
     endtask
 
-    // weights through the host port, one row every two clocks
+    // weights through the host port, one row every two clocks; requests change half a clock
+    // away from the edges where the logic takes them
     task automatic write_row(input int row, input logic [3:0] value);
-        @(negedge clk);
+        @(posedge clk);
         host_wd = value;
         host_we = 1'b1;
-        @(posedge clk);
+        @(negedge clk);
         host_wwl = 16'h1 << row;
-        @(posedge clk);
+        @(negedge clk);
         host_wwl = '0;
     endtask
 
@@ -114,7 +110,7 @@ module ctrl_tb;
             write_row(row, kernel[row]);
             expected += pixel[row] * kernel[row];
         end
-        @(negedge clk);
+        @(posedge clk);
         host_we = 1'b0;
         wait (half_clock == 15);
         for (int b = 0; b < 4; b++) begin
@@ -151,7 +147,7 @@ module ctrl_tb;
             expected[0] += first[row] * kernel[row];
             expected[1] += second[row] * kernel[row];
         end
-        @(negedge clk);
+        @(posedge clk);
         host_we = 1'b0;
         dots.delete();
         wait (half_clock == 15);
