@@ -310,7 +310,7 @@ def test_cycle_with_a_wrong_code_fails(tmp_path):
 
 # power
 
-def test_power_of_a_known_current(tmp_path):
+def test_power_of_a_known_current(tmp_path, monkeypatch):
     bench = Bench(tmp_path)
     bench.cycles(20)
     bench.lines.append("window 11")
@@ -319,7 +319,12 @@ def test_power_of_a_known_current(tmp_path):
     current = np.where((times > 100e-9) & (times < 200e-9), -2e-3, -250e-6)
     bench.save("supply.txt", ["time", "vdd", "ivdd"], np.column_stack([times, np.full_like(times, VDD), current]))
     bench.close(1000000)
-    assert figures(power, tmp_path)["power_mw"] == pytest.approx(0.3, rel=1e-3)
+    # the logic's gate-level run stands in with 45 uW
+    monkeypatch.setattr(power.logic_power, "simulate", lambda folder, host: (45e-6, None))
+    result = figures(power, tmp_path)
+    assert result["analog_mw"] == pytest.approx(0.3, rel=1e-3)
+    assert result["logic_mw"] == pytest.approx(0.045, rel=1e-6)
+    assert result["power_mw"] == pytest.approx(0.345, rel=1e-3)
 
 
 def test_power_with_wrong_current_sign_fails(tmp_path):
