@@ -51,6 +51,10 @@ build/logic/abecol_logic.v: $(RTL) flow/synth_typical.tcl
 	@mkdir -p build/logic
 	LIBERTY=$(LIBERTY_TYPICAL) RTL="$(RTL)" NETLIST=$@ yosys -q -l build/logic/synth.log -c flow/synth_typical.tcl
 
+# the logic through the kit's stock OpenROAD flow, worked in build/flow/orfs on two threads
+flow:
+	$(PYTHON) -m abecol.flow build/flow
+
 build/rtl/ctrl_tb.vvp: $(RTL) tests/rtl/ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL) tests/rtl/ctrl_tb.sv
