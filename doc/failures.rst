@@ -542,3 +542,93 @@ One clock edge seen twice
    unknown state, and Icarus counts 0 to X and X to 1 as two rising edges, so
    every counter ran at twice the rate. Every bridge into the logic now has one
    threshold, at half the supply.
+
+The logic's power was left out of the power row (open)
+   The ``power`` deck integrated only the transistors' supply, while the logic
+   ran in Icarus beside them and cost nothing. The power bench now adds the
+   logic from its mapped netlist (Yosys, typical Liberty), run at gate level
+   with the deck's sequence and priced by OpenSTA over the deck's window. The
+   logic as it was, with two phase counters and every register on the
+   free-running clock, drew 1.154 mW there, against the 0.059 mW left beside
+   the 0.341 mW of the transistors. Every figure below is from that gate-level
+   run, without wiring:
+
+   - one phase counter, the kit's clock gate on every register group that
+     loads on a few edges only, ``start`` taken with ``x``, columns 0 and 2 held
+     in latches and the partial products added least significant bit first:
+     0.345 mW, but the flow failed (see the entries below);
+   - hold registers in place of the latches, the full flag from kit cells and
+     the search's next code prepared for either outcome: 0.351 mW, flow clean;
+   - the phase counter in Gray code, one flip-flop toggling a clock instead of
+     nearly two: 0.341 mW, and 0.342 mW with the launch taken straight from
+     ``pre`` (kept, run of e9974b1).
+
+   Of the kept 0.342 mW, OpenSTA gives the phase counter 37 uW, the clock
+   root buffer 16 uW, ``x`` and ``start`` 31 uW, the hold registers 42 uW, the
+   composing registers 72 uW, the seven clock gates 34 uW and the gates
+   111 uW. The counter, the clock root and ``x`` alone are 83 uW, more than is
+   left, before a count is taken. OpenSTA also charges each flip-flop's clock
+   pin the Liberty's unconditioned table on top of the table of its state,
+   about 53 fJ a clock where the tables give 21 to 32 fJ. With that table
+   taken out of a copy of the Liberty, by hand, the same run gives 0.270 mW,
+   still four times what is left. On the routed netlist with its extracted
+   wiring, clock tree and repair buffers the same sequence draws 0.635 mW (by
+   hand, run of f325179), so the mapped netlist's figure is low.
+
+Counts of columns 0 and 2 missed the half-clock at slow
+   The flow's slow corner (1.08 V, 125 C) leaves 1.6 ns from the flash's code,
+   settled 1.5 ns after its strobe, to the edges that take columns 0 and 2
+   (half-clocks 6 and 12). A count of sixteen bits alone took 2.57 ns there,
+   and the logic as it was, which counted and added in that half-clock, had
+   -3.9 ns of slack on its mapped netlist. Columns 0 and 2 are now taken as
+   they stand by hold registers and counted a clock later; columns 1 and 3
+   have a full clock after their strobe and are counted straight from
+   ``therm``. The SDC says which strobe edge feeds which register.
+
+Hold latches borrowed their whole slack (attempt, not kept)
+   The first hold stage was sixteen latches open in the strobe half-clock and
+   closed at the sampling edge. Without exceptions the flow paired each
+   latch's opening with the next rising edge and reported -2.58 ns of setup
+   slack (latches to the accumulator) and -0.45 ns of hold slack (``therm`` to
+   the latches), in a flow run of the tree before d09695d. With the true cycle
+   counts the latches still report exactly zero slack, because the code
+   arrives 1.5 ns after they open and borrows. Registers at the same edges
+   give positive slack at 8 uW more (0.347 mW with latches, 0.356 mW with
+   registers, before the later changes).
+
+The full flag folded into the count's carry
+   The search takes the trial's full flag half a clock after the hold
+   registers, 2.8 ns at slow after setup and uncertainty. Synthesis noticed
+   that sixteen ones ANDed equal the carry of the count of the same bits and
+   took the flag from the count's tree, about 2 ns, so the next code missed by
+   1.1 ns; a keep attribute did not stop it. In synthesis the AND is now five
+   ``sg13g2_and4_1`` cells, and the search prepares its next code for either
+   outcome so that the flag only selects.
+
+The unit test raced the gated clocks
+   ``make rtl-test`` changed the host's requests at the edges where the logic
+   takes them, and its converter followed the half-clock counter, so that
+   ``therm`` changed at the very edge that samples column 1. Behind a clock
+   gate the logic saw the new value and composed 1800 for 560. The test now
+   changes its requests half a clock away, as the whole-circuit host does, and
+   holds each column's code from its strobe until the next strobe. The logic
+   as it was passes the changed test too.
+
+The bench-side phase counter never left reset
+   The host's own copy of the phase counter (for the benches without
+   calibration) has no reset pulse. The first counter launched only where its
+   count was not 0, so an unknown count stayed unknown and ``x`` stayed 0 in
+   the checker, leak and power sequences (an Icarus run of the host against a
+   behavioural array). The launch is now ``pre`` itself, as the architecture's
+   alignment says, and the host's records of every sequence equal those of the
+   logic as it was, edge for edge, in that run.
+
+Gate-level run of the logic
+   Icarus compiles the kit's cell models only with ``-gspecify``, and then only
+   with an SDF, because the clock gates add delay that the models do not: at
+   zero delay the gated registers took data that their ungated sources had
+   already moved. OpenSTA's SDF needs the typical triple, plain instance
+   names (Icarus cannot find escaped hierarchical ones) and no top-level wire
+   delays. A clock gate's latch holds an unknown value until its clock first
+   opens it, so the run keeps reset over the first rising edge, as the
+   whole-circuit benches do.

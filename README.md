@@ -54,9 +54,11 @@ Rows of the specification:
 | checkerboard | 0 cells | 0 at each of the five corners (128 reads each), extracted core | checker, every corner | met |
 | cycle_time | at most 50 ns | 45.15 ns, extracted core | cycle, slow | met |
 | zero_column | code 0 | 0, a zero column converted right after a full-scale one | leak, fast | met |
-| power | at most 0.40 mW | 0.341 mW | power, tt, fixed code 8 over one composed vector | met |
+| power | at most 0.40 mW | 0.683 mW: 0.341 mW of transistors and 0.342 mW of logic (run of e9974b1, see Logic) | power, tt, fixed code 8 over one composed vector | open |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.384 ns and 0.131 ns, worst of slow and fast, 5 % derate (run of f325179) | flow | met |
+| flow_violations | 0 | 0 routing and antenna violations (run of f325179) | flow | met |
 | model_agreement, model_dot_rms | | not built | | open |
-| logic_bench, logic_reset, flow_* | | not built (the logic's own Icarus test passes 47 of 47 checks) | | open |
+| logic_bench, logic_reset | | not built (the logic's own Icarus test passes 47 of 47 checks) | | open |
 
 Project rows of the whole circuit and the blocks:
 
@@ -138,6 +140,80 @@ than a pulse clock over 260 ns of the `power` deck at tt. With the pulse clock a
 ceiling the same 260 ns took 21,823 iterations, about 4,200 for each input-bit cycle of the whole
 circuit (about 1,430 MOSFETs and 90 poly resistors).
 
+## Logic
+
+The logic runs beside the array on both edges of the 160 MHz clock, and `abecol_logic` holds all
+of it: one phase counter (`abecol_phase`), hold registers for the codes of columns 0 and 2
+(`abecol_hold`), the calibration and host path (`abecol_ctrl`) and the composing
+(`abecol_compose`). The counter restarts at the one falling edge of each cycle that sees `pre`
+high, and every other part reads the cycle's position from it. Columns 0 and 2 are strobed only
+half a clock before the edges that take them (half-clocks 6 and 12), less time than a count of
+sixteen bits needs at the flow's slow corner, so the hold registers take their codes as they
+stand and we count them later. Columns 1 and 3 have a full clock and are counted straight from
+`therm`. Each cycle's four counts form its partial product (count 0, plus twice count 1, and so
+on), which enters an accumulator least significant input bit first. The product still comes out
+as the next cycle begins, as before.
+
+Every register group that loads on a few edges only runs on the kit's clock gate
+(`sg13g2_lgcp_1`; a latch and an AND in simulation):
+
+| Registers | Edge | Clocked |
+| --- | --- | --- |
+| phase counter (3, Gray code) | falling | always |
+| `x`, `start` as taken at launch | falling | at launch, and at the end of a calibration trial |
+| search, `trim`, `wd`, `we` | falling | during calibration, and when the host changes `wd` or `we` |
+| `wwl` | rising | during calibration, and while the host or `wwl` holds a wordline |
+| hold registers (16) | rising | half-clocks 6 and 12 of a trial or a vector |
+| partial product (6) | rising | half-clock 10 of a vector |
+| accumulator, low bits, bit count | rising | half-clocks 14 and 0 of a vector, and its start |
+| `dot`, `valid` | rising | a vector's start and end |
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| `clk`, `rst_n` | in | 160 MHz clock, asynchronous reset |
+| `pre` | in | precharge phase from the timing controller |
+| `therm[15:0]` | in | the flash's code |
+| `host_x[15:0]`, `start` | in | the host's input bits and the mark of bit 0, taken at launch |
+| `host_wwl[15:0]`, `host_wd[3:0]`, `host_we` | in | the host's writes, passed on once calibration is done |
+| `x`, `wwl`, `wd`, `we`, `trim` | out | to the IP's pins of the same names |
+| `cal_done`, `cal_fail` | out | end and result of calibration |
+| `dot[11:0]`, `valid` | out | composed product of the last vector |
+
+`make logic-netlist` maps the logic with Yosys at the kit's typical Liberty to 615 cells: 109
+flip-flops, 7 clock gates, one clock buffer and 498 gates (10,654 um^2). The kit's stock
+OpenROAD-flow-scripts flow places and routes it at the platform's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty with a 5 % derate. Its constraints (`flow/abecol_logic.sdc`) follow the
+timing table, with the flash's code settled 1.5 ns after its strobe. `make flow`, or the `flow`
+bench, runs it in a work folder of its own in about 3.5 CPU-minutes on two threads (2.4 minutes of
+wall time), and prints the worst slacks and violations from the flow's own reports:
+
+| Figure | Value |
+| --- | --- |
+| worst setup slack, slow and fast | 0.384 ns |
+| worst hold slack, slow and fast | 0.131 ns |
+| routing and antenna violations | 0 |
+| cells, fill aside | 1,199, of them 29 clock buffers and 239 repair buffers (16,477 um^2) |
+
+These come from `signoff sim signoff/abecol.toml flow` on f325179.
+
+The `power` bench counts the whole block. The deck gives the transistors' share, and its post runs
+the mapped netlist at gate level in Icarus with the kit's cell models and the SDF of OpenSTA
+(typical), through a calibration against a behavioural array and then the deck's own seeded
+weights and vector. OpenSTA's `report_power` with the run's VCD over the deck's four-cycle window
+gives the logic's share. The run of e9974b1 (tt, extracted core) printed:
+
+| Figure | Value |
+| --- | --- |
+| `analog_mw` | 0.341 mW |
+| `logic_mw` | 0.342 mW |
+| `power_mw` | 0.683 mW, against 0.40 |
+
+The logic as it was before (two phase counters, every register on the free-running clock) drew
+1.154 mW in the same gate-level run. The row stays open: the phase counter, the clock root and
+`x` alone take about 83 uW, more than the 59 uW left beside the transistors. Run by hand on the
+routed netlist with its extracted wiring and clock tree, the same sequence draws 0.635 mW, so the
+mapped netlist's figure is low. The attempts and the reasons are in `doc/failures.rst`.
+
 ## Drawn core
 
 The array, its dummy rows, the precharge and the four integrating capacitors are drawn by a Magic
@@ -158,7 +234,8 @@ on-resistance). Every whole-circuit bench and the `array` bench simulate the ext
 ## Running it
 
 The project needs the kit and tools of this machine (IHP SG13G2 under `PDK_ROOT`, ngspice 45,
-xschem, Magic, Icarus Verilog) and the sign-off command `signoff`, which is not part of this repository.
+xschem, Magic, Icarus Verilog, Yosys, OpenSTA, and OpenROAD-flow-scripts under `FLOW_HOME`) and the
+sign-off command `signoff`, which is not part of this repository.
 Only a run whose last line reads `SIGNOFF PASS` is signed off.
 
 The whole circuit at typical, with the calibration logic running beside the transistors, prints
@@ -197,6 +274,9 @@ Each whole-circuit bench, its simulated input-bit cycles and its runs:
 | `cycle` | 12 | 1 | cycle_time |
 | `power` | 7 (fixed code 8) | 1 | power |
 | `leak` | 2 (fixed code 15) | 1, and 1 for the planted fault | zero_column |
+
+The `flow` bench adds about 3.5 CPU-minutes on two threads and simulates no cycle of the circuit.
+The logic's gate-level run in the `power` bench's post takes about a second.
 
 The `column` bench reads one column at a fixed trim code with 0 to 16 open rows, one pulse each, and
 prints the held drop per count and its nonlinearity on the transfer's definition. Through `signoff
@@ -248,7 +328,8 @@ calibrates to codes 7 to 10 with every count exact (`doc/failures.rst`, pulse ge
 | --- | --- |
 | `xschem/` | Leaf cells: bitcell, pulse generator, comparator slice |
 | `spice/` | Hand-written blocks: core, row drivers, write drivers, mux, flash converter, top |
-| `rtl/` | Calibration and host path (`abecol_ctrl`), composing (`abecol_compose`) |
+| `rtl/` | The logic (`abecol_logic`): phase counter, hold registers, calibration and host path, composing, clock gate |
+| `flow/` | The logic's flow configuration and constraints, and its synthesis for the power bench |
 | `benches/` | ngspice decks, the shared whole-circuit rig and the bench-side logic |
 | `abecol/` | Python measurements that read the benches' records |
 | `tests/` | pytest tests, the logic's unit test, planted faults |
