@@ -25,6 +25,7 @@ module ctrl_tb;
     int checks = 0;
     int failures = 0;
     int half_clock = 15;
+    logic calibrated = 1'b0;
     int clocks_since_release;
     logic [3:0] weight [16];
 
@@ -35,6 +36,7 @@ module ctrl_tb;
     always #HALF clk = ~clk;
     always @(posedge clk or negedge clk) begin
         half_clock = (half_clock + 1) % 16;
+        calibrated = cal_done;
         pre <= (half_clock == 0 || half_clock == 1);
         if (half_clock == 5 || half_clock == 8 || half_clock == 11 || half_clock == 14)
             therm <= #DECISION converted((half_clock - 5) / 3);
@@ -56,6 +58,16 @@ module ctrl_tb;
             count = 5'd15;
         return (count == 0) ? 16'h0 : 16'hffff >> (16 - count);
     endfunction
+
+    // Edges at the pins: x, trim, wd and we move on falling edges, x only at launch (half-clock
+    // 1) or at the end of a trial (half-clock 7), wwl and the product on rising edges.
+    int wrong_x = 0;
+    int wrong_falling = 0;
+    int wrong_rising = 0;
+
+    always @(x) if (rst_n && !(!clk && (half_clock == 1 || (!calibrated && half_clock == 7)))) wrong_x++;
+    always @(trim or wd or we) if (rst_n && clk) wrong_falling++;
+    always @(wwl or dot or valid) if (rst_n && !clk) wrong_rising++;
 
     task automatic check(input string what, input logic ok);
         checks++;
@@ -213,6 +225,12 @@ module ctrl_tb;
             kernel[row] = 4'((row * 9 + 2) % 16);
         end
         compose_pair(pixel, other, kernel);
+
+        // the trim and the flags hold while the host writes and composes
+        check($sformatf("trim %0d and fail %0b held after composing", trim, cal_fail), trim == 15 && cal_fail);
+        check($sformatf("x moved at %0d other edges", wrong_x), wrong_x == 0);
+        check($sformatf("trim, wd or we moved at %0d rising edges", wrong_falling), wrong_falling == 0);
+        check($sformatf("wwl, dot or valid moved at %0d falling edges", wrong_rising), wrong_rising == 0);
 
         $display("ctrl_tb: %0d passed, %0d failed", checks - failures, failures);
         if (failures != 0) $fatal(1, "ctrl_tb failed");

@@ -58,7 +58,7 @@ Rows of the specification:
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.384 ns and 0.131 ns, worst of slow and fast, 5 % derate (run of f325179) | flow | met |
 | flow_violations | 0 | 0 routing and antenna violations (run of f325179) | flow | met |
 | model_agreement, model_dot_rms | | not built | | open |
-| logic_bench, logic_reset | | not built (the logic's own Icarus test passes 47 of 47 checks) | | open |
+| logic_bench, logic_reset | | not built (the logic's own Icarus test passes 51 of 51 checks) | | open |
 
 Project rows of the whole circuit and the blocks:
 
