@@ -37,8 +37,10 @@ def run_flow(work):
     log = os.path.join(work, "flow.log")
     command = ["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={os.path.abspath(work)}",
                f"NUM_CORES={THREADS}"]
+    # the flow's make must not take the flags or the job server of a make that called us
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env)
     if result.returncode != 0:
         raise MeasureError(f"the flow exited with {result.returncode}, see {log}")
 
