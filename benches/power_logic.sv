@@ -1,17 +1,13 @@
 `timescale 1ps/1ps
-// Gate-level run of the logic for the power bench, with the power deck's sequence.
-//
-// The mapped netlist runs with the kit's cell models and the SDF that the power bench
-// writes. It calibrates against a behavioural array whose sixteen open rows first read 16
-// at code 7, so that it keeps code 8 as the deck does, then takes the deck's seeded
-// random weights and one composed vector of its random input bits. The VCD covers the
-// four cycles of that vector, the window that the deck integrates.
+// Gate-level run of the mapped logic with the power deck's sequence, for the power bench.
 module power_logic;
 
     localparam int HALF = 3125;
-    localparam int SHORTEST = 7;
     localparam int SETTLE = 100;
     localparam int DECISION = 1000;
+
+    // sixteen open rows first read 16 at code 7, so calibration keeps code 8 as the deck does
+    localparam int SHORTEST = 7;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
