@@ -556,9 +556,9 @@ The logic's power was left out of the power row (open)
    - one phase counter, the kit's clock gate on every register group that
      loads on a few edges only, ``start`` taken with ``x``, columns 0 and 2 held
      in latches and the partial products added least significant bit first:
-     0.345 mW, but the flow failed (see the entries below);
+     0.345 mW, but the flow failed (see the entries below),
    - hold registers in place of the latches, the full flag from kit cells and
-     the search's next code prepared for either outcome: 0.351 mW, flow clean;
+     the search's next code prepared for either outcome: 0.351 mW, flow clean,
    - the phase counter in Gray code, one flip-flop toggling a clock instead of
      nearly two: 0.341 mW, and 0.342 mW with the launch taken straight from
      ``pre`` (kept, run of e9974b1).
@@ -571,7 +571,7 @@ The logic's power was left out of the power row (open)
    pin the Liberty's unconditioned table on top of the table of its state,
    about 53 fJ a clock where the tables give 21 to 32 fJ. With that table
    taken out of a copy of the Liberty, by hand, the same run gives 0.270 mW,
-   still four times what is left. On the routed netlist with its extracted
+   still more than four times what is left. On the routed netlist with its extracted
    wiring, clock tree and repair buffers the same sequence draws 0.635 mW (by
    hand, run of f325179), so the mapped netlist's figure is low.
 
@@ -581,7 +581,7 @@ Counts of columns 0 and 2 missed the half-clock at slow
    (half-clocks 6 and 12). A count of sixteen bits alone took 2.57 ns there,
    and the logic as it was, which counted and added in that half-clock, had
    -3.9 ns of slack on its mapped netlist. Columns 0 and 2 are now taken as
-   they stand by hold registers and counted a clock later; columns 1 and 3
+   they stand by hold registers and counted a clock later. Columns 1 and 3
    have a full clock after their strobe and are counted straight from
    ``therm``. The SDC says which strobe edge feeds which register.
 
@@ -601,7 +601,7 @@ The full flag folded into the count's carry
    registers, 2.8 ns at slow after setup and uncertainty. Synthesis noticed
    that sixteen ones ANDed equal the carry of the count of the same bits and
    took the flag from the count's tree, about 2 ns, so the next code missed by
-   1.1 ns; a keep attribute did not stop it. In synthesis the AND is now five
+   1.1 ns, and a keep attribute did not stop it. In synthesis the AND is now five
    ``sg13g2_and4_1`` cells, and the search prepares its next code for either
    outcome so that the flag only selects.
 
