@@ -155,7 +155,7 @@ on), which enters an accumulator least significant input bit first. The product 
 as the next cycle begins, as before.
 
 Every register group that loads on a few edges only runs on the kit's clock gate
-(`sg13g2_lgcp_1`; a latch and an AND in simulation):
+(`sg13g2_lgcp_1`, a latch and an AND in simulation):
 
 | Registers | Edge | Clocked |
 | --- | --- | --- |
@@ -200,7 +200,7 @@ The `power` bench counts the whole block. The deck gives the transistors' share,
 the mapped netlist at gate level in Icarus with the kit's cell models and the SDF of OpenSTA
 (typical), through a calibration against a behavioural array and then the deck's own seeded
 weights and vector. OpenSTA's `report_power` with the run's VCD over the deck's four-cycle window
-gives the logic's share. The run of e9974b1 (tt, extracted core) printed:
+gives the logic's share. The run of e9974b1 (tt, schematic blocks and the extracted core) printed:
 
 | Figure | Value |
 | --- | --- |
@@ -211,8 +211,8 @@ gives the logic's share. The run of e9974b1 (tt, extracted core) printed:
 The logic as it was before (two phase counters, every register on the free-running clock) drew
 1.154 mW in the same gate-level run. The row stays open: the phase counter, the clock root and
 `x` alone take about 83 uW, more than the 59 uW left beside the transistors. Run by hand on the
-routed netlist with its extracted wiring and clock tree, the same sequence draws 0.635 mW, so the
-mapped netlist's figure is low. The attempts and the reasons are in `doc/failures.rst`.
+routed netlist of f325179 with its extracted wiring and clock tree, the same sequence draws
+0.635 mW, so the mapped netlist's figure is low. The attempts and the reasons are in `doc/failures.rst`.
 
 ## Drawn core
 
