@@ -40,12 +40,10 @@ module logic_tb;
 
     abecol_timing timing (.clk, .pre, .hold, .sel, .cmp, .half_clock, .cycle);
 
-    abecol_ctrl ctrl (
-        .clk, .rst_n, .pre, .therm, .host_x, .host_wwl, .host_wd, .host_we,
-        .x, .wwl, .wd, .we, .trim, .cal_done, .cal_fail
+    abecol_logic logic_under_test (
+        .clk, .rst_n, .pre, .therm, .host_x, .host_wwl, .host_wd, .host_we, .start,
+        .x, .wwl, .wd, .we, .trim, .cal_done, .cal_fail, .dot, .valid
     );
-
-    abecol_compose composer (.clk, .rst_n, .pre, .therm, .start, .dot, .valid);
 
     abecol_model analog (.pre, .hold, .sel, .cmp, .x, .wwl, .wd, .we, .trim, .therm);
 
