@@ -21,6 +21,9 @@ module abecol_model #(
     logic [3:0]  wbl;
     logic [3:0]  wblb;
     real         rbl0, rbl1, rbl2, rbl3;
+    real         fall0, fall1, fall2, fall3;
+    real         updated;
+    logic [19:0] ones_per_column;
     real         vin;
 
     abecol_rows_model rows (
@@ -33,11 +36,15 @@ module abecol_model #(
 
     abecol_core_model #(.PARAMS (PARAMS)) core (
         .wwl (wwl_row), .rwl (rwl), .wbl (wbl), .wblb (wblb), .pre (pre),
-        .rbl0 (rbl0), .rbl1 (rbl1), .rbl2 (rbl2), .rbl3 (rbl3)
+        .rbl0 (rbl0), .rbl1 (rbl1), .rbl2 (rbl2), .rbl3 (rbl3),
+        .fall0 (fall0), .fall1 (fall1), .fall2 (fall2), .fall3 (fall3), .updated (updated),
+        .ones_per_column (ones_per_column)
     );
 
     abecol_mux_model #(.PARAMS (PARAMS)) mux (
-        .rbl0 (rbl0), .rbl1 (rbl1), .rbl2 (rbl2), .rbl3 (rbl3), .sel (sel), .vin (vin)
+        .rbl0 (rbl0), .rbl1 (rbl1), .rbl2 (rbl2), .rbl3 (rbl3),
+        .fall0 (fall0), .fall1 (fall1), .fall2 (fall2), .fall3 (fall3), .updated (updated),
+        .ones_per_column (ones_per_column), .sel (sel), .vin (vin)
     );
 
     abecol_flash_model #(.PARAMS (PARAMS)) flash (.vin (vin), .cmp (cmp), .therm (therm));

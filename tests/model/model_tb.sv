@@ -55,11 +55,12 @@ module model_tb;
                - (count * packet + zeros * scalar(path, "zero_cell_charge")) / capacitance;
     endfunction
 
+    // charge sharing with vin reset to VDD, the column's sixteen stored 1s and two dummies following its bitline
     function automatic int expected_count(input string path, input real level);
-        real vdd, share, vin;
+        real vdd, bitline, vin;
         vdd = scalar(path, "vdd");
-        share = scalar(path, "mux_bitline_cap") / (scalar(path, "mux_bitline_cap") + scalar(path, "vin_cap"));
-        vin = vdd + share * (level - vdd);
+        bitline = entry(path, "bitline_cap", 0) + 18 * entry(path, "read_node_cap", 0);
+        vin = (bitline * level + scalar(path, "vin_cap") * vdd) / (bitline + scalar(path, "vin_cap"));
         expected_count = 0;
         for (int k = 0; k < 16; k++)
             expected_count += vin < entry(path, "tap", k);
@@ -72,7 +73,7 @@ module model_tb;
         x = bits;
         wait (half_clock == 3);
         #(HALF_PS - 200);
-        held = '{dut.core.rbl0, dut.core.rbl1, dut.core.rbl2, dut.core.rbl3};
+        held = '{dut.core.level_now(0), dut.core.level_now(1), dut.core.level_now(2), dut.core.level_now(3)};
         wait (half_clock == 6);
         codes[0] = therm;
         wait (half_clock == 9);
