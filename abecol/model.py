@@ -269,7 +269,7 @@ def bitline_parameters(wave):
         charge = shared_charge(vin, level, lambda v: capacitance(v, COLUMN_ONES[column]))
         points.append((vdd - vin, charge))
         settles.append(crossing(wave, "v(vin)", vin + 1e-3, select, select + STROBE_AFTER, False) - select)
-    # columns 1 and 3 end inside the converter's range; 0 and 2 fall below it
+    # columns 1 and 3 end near the ends of the converter's range, 0 and 2 far below it
     (swing_a, charge_a), (swing_b, charge_b) = points[1], points[3]
     vin_cap = (charge_a - charge_b) / (swing_a - swing_b)
     if not vin_cap > 0:

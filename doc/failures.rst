@@ -542,3 +542,75 @@ One clock edge seen twice
    unknown state, and Icarus counts 0 to X and X to 1 as two rising edges, so
    every counter ran at twice the rate. Every bridge into the logic now has one
    threshold, at half the supply.
+
+Real-number model
+-----------------
+
+Figures here are the model bench's (``signoff sim signoff/abecol.toml model``)
+unless a line says otherwise: the model's held bitline of column 0 against a
+transistor run on the extracted core, trim code 8, counts 0 to 16.
+
+Packets taken from a schematic bitcell (attempt, not kept)
+   The first cell runs read four schematic bitcells (xschem) on held
+   bitlines, while the transistor run uses the drawn core. The model then
+   dropped 7.3 mV more than the transistors at count 16 at tt (551.2 against
+   544.0 mV), and the error grew from the first count on. The same run on
+   row 0 of the extracted core gave a pulse charge 0.4 % larger and a refill
+   charge 5 % smaller (7.55 against 7.93 fC at VDD): the drawn read node has
+   less junction than the schematic's devices get from their widths. The cell
+   runs now use the drawn core, which costs about 50 s a corner instead of 21 s.
+
+A held bitline carries its column's leakage
+   At fast the model dropped 14.1 mV more than the transistors at count 16,
+   and about 0.5 mV more at every count. A held bitline's source also feeds
+   the leak of the column's other cells, about 70 nA at fast against 1 nA at
+   tt, and the cell run booked it as cell charge, which the model then counted
+   once per open row besides its own droop. Each bitline's background, taken
+   in cycle 0's precharge straight from the operating point, is now taken off
+   the cell charges: 7.8 mV at fast, the rest below the knee (the same run's
+   records analysed again).
+
+Read current from held bitlines overstated low levels
+   On a bitline held below the read node's precharged level (about VDD less a
+   threshold) the read node starts the pulse low, so the cell conducts from
+   the first picoseconds. In the array every read starts from a precharged
+   bitline, and the bitline only falls while the pulse runs. The held runs
+   gave 0.849 of the VDD charge at 0.4 VDD at tt, where the DC read current
+   gives 0.799. The model now takes I(V) from a DC sweep of a bitcell's
+   read current and the pulse width from the charge at VDD: 4.1 to 3.2 mV at
+   tt and 7.8 to 4.2 mV at fast.
+
+The bitline's capacitance misses late charge (open)
+   The model still drops more than the transistors once the bitline falls
+   below its read nodes' precharged level, by up to 4.3 mV at count 16 (from
+   count 5 at fast and fs, count 9 at tt). The bitline's capacitance is taken
+   during a 14 ns fall under a test current, and the read nodes of the stored
+   1s follow the bitline through their read devices with a lag, so part of
+   their charge arrives only after the fall. A 2 ns fall of 500 fC on a column
+   storing 1 in every row settled 5 mV above what that capacitance predicts,
+   1.5 ns after the current stopped, while a column storing 0 settled within
+   1.8 mV (bitline bench with a step in place of the ramp, tt, run by hand).
+   In the same step the storage node of a stored 1 dipped 7.8 mV through its
+   read device; a cell being read would lose some current that way while the
+   pulse runs, which a held bitline can't show either. A staircase of fast
+   steps in the bitline bench would measure the settled charge directly, for
+   about 15 s more a corner; it has not been tried.
+
+The model took 20 s for 100 products
+   The first model updated every bitline's droop every 500 ps and integrated
+   each pulse in 40 Runge-Kutta steps, and Icarus took 20 s for 100 random
+   products, which put the 2,000 of the bench at 7 minutes. The pulse now
+   inverts a table of the integral of C(V)/I(V), built once from the
+   parameters, each bitline is passed on as a level and a droop rate, and the
+   stored bits are held as one word per column: 0.6 s for 100 products.
+
+Random products miss by 1.8 to 2.0 % of full scale (open, stretch row)
+   The 2,000 random products on 20 mismatched parts of the model have an RMS
+   error of 1.83 % of 3,600 at tt and up to 2.02 % at fast, against the
+   1.5 % of the stretch row. All of it is the comparators' offset: at tt the
+   same parts with the read-current spread alone (1.65 % sigma) give every
+   product exact, and with the comparator offsets alone (11.9 mV sigma, 0.43
+   LSB at 1.2 V) 1.82 % (model bench parameters, Icarus, run by hand). A
+   count one off in column 3 of the fourth input bit weighs 64 of 3,600. The
+   per-slice offset trim that the architecture's error budget asks for is not
+   built, and the row slice_offset stays in the pending list.

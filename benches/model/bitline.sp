@@ -103,7 +103,7 @@ xcore wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 
 * Test currents from 12.5 ns for 14 ns, proportional to the supply. Columns 0
 * and 2 fall past 0.4 VDD at every corner, for the capacitance; columns 1 and 3
-* stop near count 16 and count 7, for the charge sharing.
+* stop just past count 16 and near count 7, for the charge sharing.
 idraw0 rbl0 0 pwl(0 0 12.5n 0 12.55n {vdd*64u} 26.5n {vdd*64u} 26.55n 0)
 idraw1 rbl1 0 pwl(0 0 12.5n 0 12.55n {vdd*40u} 26.5n {vdd*40u} 26.55n 0)
 idraw2 rbl2 0 pwl(0 0 12.5n 0 12.55n {vdd*64u} 26.5n {vdd*64u} 26.55n 0)

@@ -55,7 +55,8 @@ Rows of the specification:
 | cycle_time | at most 50 ns | 45.15 ns, extracted core | cycle, slow | met |
 | zero_column | code 0 | 0, a zero column converted right after a full-scale one | leak, fast | met |
 | power | at most 0.40 mW | 0.341 mW | power, tt, fixed code 8 over one composed vector | met |
-| model_agreement, model_dot_rms | | not built | | open |
+| model_agreement | at most 10 mV | 3.15 (tt), 3.39 (slow), 4.24 (fast), 2.34 (sf), 4.33 mV (fs), model against the extracted core (not the rehearsal: `signoff sim` of d860612) | model, every corner | met |
+| model_dot_rms (stretch) | at most 1.5 % | 1.83 % (tt) to 2.02 % (fast), 2,000 products on 20 mismatched parts of the model (`signoff sim` of d860612) | model, every corner | missed, gates nothing |
 | logic_bench, logic_reset, flow_* | | not built (the logic's own Icarus test passes 47 of 47 checks) | | open |
 
 Project rows of the whole circuit and the blocks:
@@ -155,6 +156,129 @@ estimated for the schematic.
 `spice/abecol_core.sp`, and the `core` bench on the extracted netlist (hold droop and precharge
 on-resistance). Every whole-circuit bench and the `array` bench simulate the extracted core.
 
+## Model
+
+`model/` holds a real-number SystemVerilog model of the whole IP, one block a file, with the pins
+of the transistor top `abecol` (`abecol_model`, with `therm[15:0]` out and every other pin in). The
+calibration and composing logic and a timing controller drive it as they drive the transistors,
+and it runs in Icarus 13 (`iverilog -g2012`). Its parameters come from block runs that the model
+bench makes at each corner.
+
+| Block | File | What it does |
+| --- | --- | --- |
+| Pulse generator | `abecol_pgen_model.sv` | opens the wordline `pulse_delay` after `hold` rises, for `pulse_width` of the trim code |
+| Row drivers | `abecol_rows_model.sv` | `rwl = x` while `pulse` and `hold` are high and `pre` is low |
+| Write drivers | `abecol_write_model.sv` | with `we` low both write bitlines stay high and nothing is written |
+| Array and bitlines | `abecol_core_model.sv` | precharge, read, refill and droop of the four read bitlines |
+| Column mux | `abecol_mux_model.sv` | `vin` reset to VDD, charge sharing with the selected bitline |
+| Flash converter | `abecol_flash_model.sv` | sixteen decisions against the taps at each `cmp` rise |
+
+The pulse width is a charge-equivalent one: a cell's packet at VDD is its DC read current times
+the width, so the wordline edges are inside it. Precharge holds a bitline at VDD, and it is left
+`precharge_step` above VDD when `pre` falls. While a row is open, every stored 1 in it sinks the
+read current I(V), so the bitline falls as dV/dt = -n I(V) / C(V). Here C(V) is the bitline's own
+capacitance plus `read_node_cap` for every stored 1 that is not being read (dummy rows too),
+because such a cell's read node follows the bitline down through its read device. The model solves
+this in closed form: the integral of C/I over the fall equals the counted cells' summed open time.
+After the pulse each counted cell refills its read node from the bitline, which takes
+`refill_charge` at the level where the bitline ends, and each open row storing 0 takes
+`zero_cell_charge`. In the hold every stored 1 leaks `leak_cell` and the column `leak_base`. When
+a column is selected, `vin` and the bitline settle where the bitline's charge, `vin`'s at VDD and
+`connect_charge` meet: the integral of the bitline's capacitance from its level up to `vin` equals
+`vin_cap` times (VDD - `vin`) plus `connect_charge`. Comparator k fires when `vin` is below tap k
+plus its offset.
+
+A part with mismatch is drawn with `+abecol_seed=N` (N from 1; 0, the default, is the nominal
+part): each cell's read current is scaled by 1 + `cell_sigma` times a normal draw, and each
+comparator gets an offset of `comparator_sigma` times one, through `$dist_normal`. `cell_sigma` is
+Pelgrom's law on the read device (0.3/2.5 um) with the kit's mismatch parameters of the thin-oxide
+NMOS (3.9 mV um for the threshold, 0.5 % um for the mobility, 4 nm of width, 2 nm of length) and
+the cell run's gm/I (1.71 /V at tt). It comes to 1.65 % at tt and 1.58 % to 1.77 % over the
+corners; the wordline device's share is left out. `comparator_sigma` is 11.9 mV at every corner,
+the slice bench's offset at tt (schematic, ten samples); no corner has its own record.
+
+The parameter file is named by the `PARAMS` parameter or by `+abecol_params=PATH`. It holds
+`name value` and `name index value` lines, with `#` comments. A missing file, name or index, a
+repeated entry or a line that does not parse stops the simulation with `$fatal`. Tables run over
+`grid_points` bitline levels (`bitline_volts`, falling from VDD) and are linear between them.
+
+| Name | Unit | From |
+| --- | --- | --- |
+| `vdd` | V | the corner |
+| `grid_points`, `bitline_volts` | V | 15 fixed shares of VDD, from 1 down to 0.4 |
+| `cell_current` | A | DC sweep of a bitcell's read current against its bitline |
+| `pulse_width` 0 to 15, `pulse_delay` | s | the drawn core's row 0 on a bitline held at VDD, codes 0, 1, 2, 4 and 8 |
+| `refill_charge` | C | the same row on bitlines held at 14 levels, charge after the pulse |
+| `zero_cell_charge` | C | an open row storing 0 |
+| `bitline_cap`, `read_node_cap` | F | the drawn core's bitlines falling under a test current, all ones and all zeros |
+| `precharge_step`, `leak_base`, `leak_cell` | V, A | the same bitlines after `pre` falls |
+| `vin_cap`, `connect_charge`, `mux_delay` | F, C, s | two of them connected through the mux to the flash converter |
+| `tap` 0 to 15 | V | the ladder at the strobe time of those conversions; entry 0 is tap 1, next to VDD |
+| `cell_sigma`, `comparator_sigma` | share, V | see above |
+| `decision_delay` | s | fixed at 1 ns; the logic samples `therm` a half-clock later or more |
+
+The model's own test, on the hand-written parameters of `tests/cases/model_params.txt`, checks
+every count on every column, the held level against its closed form, open rows storing 0 and an
+unknown trim (`make model-test`). The pytest tests check that a missing or garbled parameter file
+stops the model. To run the model by hand against a bench's parameters:
+
+    iverilog -g2012 -o column_tb.vvp model/abecol_model_params.sv model/abecol_*_model.sv \
+      model/abecol_model.sv benches/abecol_timing.sv benches/model/column_tb.sv
+    vvp -n column_tb.vvp +abecol_params=RUN/spec/model/tt/model.params +code=8
+
+where RUN is the folder of a model bench run (`--out` of `signoff sim`).
+
+The `model` bench runs `python3 -m abecol.model` once per corner:
+
+    signoff sim signoff/abecol.toml model --corner tt --samples 0
+
+It runs the cell and bitline decks (`benches/model/cell.sp`, `benches/model/bitline.sp`), writes
+`model.params` in its run folder and runs the model's column bench (`benches/model/column_tb.sv`),
+which prints column 0's held bitline after 0 to 16 open rows at code 8. A transistor run
+(`benches/model/column.sp`: pulse generator, row drivers, write drivers, the core and the mux as
+load) gives the same 17 levels, and `vbl_error_mv` is the largest distance between them. The
+decks take the drawn core's extracted netlist; the pulse generator, row and write drivers, mux,
+flash converter and the DC bitcell are schematics. The cell runs and the transistor run use
+cycles of 4 half-clocks, precharge in half-clocks 0 and 1, and take column 0 0.2 ns before it
+would connect in half-clock 4; the model's benches use the architecture's 16. Last, 20 parts with
+mismatch (seeds 1 to 20) each calibrate through `abecol_ctrl` and compute 100 random dot products
+through `abecol_compose` (`benches/model/dot_tb.sv`), and `dot_rms_pct` is the RMS error of the
+2,000 against their integer answers, in % of 3,600.
+
+Figures of the model against the extracted core, from `signoff sim signoff/abecol.toml model
+--samples 0` of commit d860612 at each corner, trim code 8:
+
+| Corner | vbl_error_mv (at count 16) | Drop at 16, model / transistors | Gain, model / transistors | dot_rms_pct | Calibrated codes of the 20 parts |
+| --- | --- | --- | --- | --- | --- |
+| tt | 3.15 | 547.1 / 544.0 mV | 34.55 / 34.33 mV | 1.83 % | 3 to 12 |
+| slow | 3.39 | 499.4 / 496.0 mV | 31.55 / 31.37 mV | 1.99 % | 2 to 11 |
+| fast | 4.24 | 595.6 / 591.3 mV | 37.23 / 36.96 mV | 2.02 % | 5 to 13 |
+| sf | 2.34 | 508.8 / 506.4 mV | 32.22 / 32.07 mV | 1.87 % | 0 to 10, one `cal_fail` |
+| fs | 4.33 | 489.5 / 485.2 mV | 30.77 / 30.51 mV | 1.98 % | 3 to 12 |
+
+Up to count 4 the model and the transistors agree within 0.5 mV at every corner. Once the
+bitline falls below its read nodes' precharged level (near count 5 at fast and fs, count 9 at
+tt) the model falls further, by up to 4.3 mV at count 16. The bitline deck takes the bitline's
+capacitance during a fall under a test current, while the read nodes of the stored 1s follow the
+bitline with a lag, so part of their charge is missed (`doc/failures.rst`, real-number model).
+
+`model_dot_rms` is a stretch row and misses. With a comparator offset of 11.9 mV sigma (0.43
+LSB at 1.2 V) a conversion is often one count off, and a count of column 3 in the fourth input
+bit weighs 64 of 3,600; with the read-current spread alone every product comes out exact. On the
+nominal part (seed 0, run by hand on each corner's parameters) the model composes 20 random
+products exactly at every corner. It calibrates to code 7 at tt, 6 at slow, 9 at fast, 6 at sf
+and 8 at fs, against 9, 7, 9, 5 and 8 in the transistor transfer bench. The model's comparators
+decide exactly at their taps, and the transistor converter's kickback and preamplifier recovery
+are not modelled, so the two need not calibrate alike.
+
+Each corner of the model bench took 3.5 to 3.9 minutes of one core in these runs (cell deck 46
+to 54 s, bitline deck 24 to 32 s, transistor run 122 to 136 s, Icarus 13 to 15 s), about 19
+core-minutes for the five corners in CI. The planted fault `tests/faults/row9_on_x8.patch` (row
+9's read wordline on row 8's input bit) reruns the bench at all five corners, about as much
+again. On a patched copy it gave `vbl_error_mv` = 32.2 at tt and 30.9 at slow, both at count 9,
+with the model's parameter files unchanged. The model's own test and the new pytest tests take
+about 2 s.
+
 ## Running it
 
 The project needs the kit and tools of this machine (IHP SG13G2 under `PDK_ROOT`, ngspice 45,
@@ -172,8 +296,8 @@ mismatch samples of the typical corner.
 
 The codes read in each conversion are in `build/signoff/abecol.sim.transfer/spec/transfer/tt/host.log`.
 
-All tests, as CI runs them (netlists and logic, the logic's unit test, the measurement tests, and
-`signoff run` on every configuration in `signoff/`):
+All tests, as CI runs them (netlists and logic, the logic's unit test, the model's own test, the
+measurement tests, and `signoff run` on every configuration in `signoff/`):
 
     make check
 
@@ -249,7 +373,8 @@ calibrates to codes 7 to 10 with every count exact (`doc/failures.rst`, pulse ge
 | `xschem/` | Leaf cells: bitcell, pulse generator, comparator slice |
 | `spice/` | Hand-written blocks: core, row drivers, write drivers, mux, flash converter, top |
 | `rtl/` | Calibration and host path (`abecol_ctrl`), composing (`abecol_compose`) |
-| `benches/` | ngspice decks, the shared whole-circuit rig and the bench-side logic |
+| `model/` | Real-number SystemVerilog model, one block a file |
+| `benches/` | ngspice decks, the shared whole-circuit rig and the bench-side logic; `benches/model/` holds the model bench's decks and testbenches |
 | `abecol/` | Python measurements that read the benches' records |
 | `tests/` | pytest tests, the logic's unit test, planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
