@@ -240,10 +240,10 @@ def table(levels, values):
 def bitline_parameters(wave):
     """Bitline capacitance, precharge step, droop, vin's capacitance and the taps, from the bitline bench."""
     vdd = wave("v(vdd)", 0.0)
-    ones = [ramp_capacitance(wave, 0, DRAW_AMPS_PER_VOLT[0] * vdd, vdd)]
-    empty = [ramp_capacitance(wave, 2, DRAW_AMPS_PER_VOLT[2] * vdd, vdd)]
-    read_node = [(full - none) / 16 for full, none in zip(ones[0], empty[0])]
-    bitline = [none - DUMMY_ONES * node for none, node in zip(empty[0], read_node)]
+    ones = ramp_capacitance(wave, 0, DRAW_AMPS_PER_VOLT[0] * vdd, vdd)
+    none_stored = ramp_capacitance(wave, 2, DRAW_AMPS_PER_VOLT[2] * vdd, vdd)
+    read_node = [(full - empty) / 16 for full, empty in zip(ones, none_stored)]
+    bitline = [empty - DUMMY_ONES * node for empty, node in zip(none_stored, read_node)]
     levels = [share * vdd for share in GRID]
     cap_empty, cap_read = table(levels, bitline), table(levels, read_node)
 
@@ -514,8 +514,9 @@ def main():
         sources = [os.path.join(root, name) for name in MODEL_SOURCES]
         run(["iverilog", "-g2012", "-o", "column_tb.vvp", *sources, os.path.join(root, "benches/model/column_tb.sv")],
             folder, "column_tb.build.log")
-        predicted = model_levels(run(["vvp", "-n", "column_tb.vvp", "+abecol_params=model.params", f"+code={COLUMN_CODE}"],
-                                     folder, "column_tb.log"))
+        column_text = run(["vvp", "-n", "column_tb.vvp", "+abecol_params=model.params", f"+code={COLUMN_CODE}"],
+                          folder, "column_tb.log")
+        predicted = model_levels(column_text)
 
         # transistors
         column_log = ngspice(deck_for_view("benches/model/column.sp", folder, extracted), folder, "column.log")

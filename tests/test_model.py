@@ -306,7 +306,8 @@ def test_model_levels_reader():
 
 
 def test_dot_figures():
-    text = "cal 43 9 0\n" + "".join(f"dot {e} {g}\n" for e, g in ((100, 100), (200, 236), (3000, 2964))) + "dot_tb: done\n"
+    products = ((100, 100), (200, 236), (3000, 2964))
+    text = "cal 43 9 0\n" + "".join(f"dot {e} {g}\n" for e, g in products) + "dot_tb: done\n"
     pairs, code, failed = model.dot_results(text, 3)
     assert code == 9 and not failed
     assert model.dot_rms_pct(pairs) == pytest.approx(100 * np.sqrt(2 * 36 ** 2 / 3) / 3600)
