@@ -5,18 +5,13 @@ import re
 import subprocess
 import sys
 
+from abecol import sources
 from abecol.hostlog import MeasureError
 from abecol.report import figure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMETERS = os.path.join(ROOT, "tests", "cases", "model_params.txt")
-SOURCES = [
-    "model/abecol_model_params.sv", "model/abecol_rows_model.sv", "model/abecol_pgen_model.sv",
-    "model/abecol_write_model.sv", "model/abecol_core_model.sv", "model/abecol_mux_model.sv",
-    "model/abecol_flash_model.sv", "model/abecol_model.sv", "benches/abecol_timing.sv",
-    "rtl/abecol_clock_gate.sv", "rtl/abecol_phase.sv", "rtl/abecol_hold.sv", "rtl/abecol_ctrl.sv",
-    "rtl/abecol_compose.sv", "rtl/abecol_logic.sv", "benches/logic_tb.sv",
-]
+SOURCES = [*sources.MODEL, *sources.LOGIC, "benches/logic_tb.sv"]
 
 # name, mode, cell current factor, half-clock of the reset release. The strong part reads 16
 # already at code 0 and the weak one at no code, so both must end with cal_fail.

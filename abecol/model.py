@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from abecol import waves
+from abecol import sources, waves
 from abecol.hostlog import MeasureError
 
 # cycles of the cell bench: trim code of each; cycle 0 opens a row storing 0
@@ -401,10 +401,8 @@ def dot_rms_pct(pairs):
 
 # running it
 
-MODEL_SOURCES = ("model/abecol_model_params.sv", "model/abecol_rows_model.sv", "model/abecol_pgen_model.sv",
-                 "model/abecol_write_model.sv", "model/abecol_core_model.sv", "model/abecol_mux_model.sv",
-                 "model/abecol_flash_model.sv", "model/abecol_model.sv", "benches/abecol_timing.sv")
-LOGIC_SOURCES = ("rtl/abecol_phase.sv", "rtl/abecol_ctrl.sv", "rtl/abecol_compose.sv")
+MODEL_SOURCES = sources.MODEL
+LOGIC_SOURCES = sources.LOGIC
 
 
 def environment_value(name):

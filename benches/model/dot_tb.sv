@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
-// Random composed dot products on the model, calibrated by abecol_ctrl and composed by
-// abecol_compose as the transistors are. Each product writes sixteen random 4-bit weights
-// through the host port, then applies sixteen random 4-bit pixels one bit per cycle, least
-// significant bit first, and compares the composed result with the integer dot product.
+// Random composed dot products on the model, calibrated and composed by abecol_logic as the
+// transistors are. Each product writes sixteen random 4-bit weights through the host port, then
+// applies sixteen random 4-bit pixels one bit per cycle, least significant bit first, and
+// compares the composed result with the integer dot product.
 module dot_tb;
 
     logic        clk, pre, hold, cmp;
@@ -29,12 +29,10 @@ module dot_tb;
 
     abecol_timing timing (.clk, .pre, .hold, .sel, .cmp, .half_clock, .cycle);
 
-    abecol_ctrl ctrl (
-        .clk, .rst_n, .pre, .therm, .host_x, .host_wwl, .host_wd, .host_we,
-        .x, .wwl, .wd, .we, .trim, .cal_done, .cal_fail
+    abecol_logic logic_under_test (
+        .clk, .rst_n, .pre, .therm, .host_x, .host_wwl, .host_wd, .host_we, .start,
+        .x, .wwl, .wd, .we, .trim, .cal_done, .cal_fail, .dot, .valid
     );
-
-    abecol_compose composer (.clk, .rst_n, .pre, .therm, .start, .dot, .valid);
 
     abecol_model dut (.pre, .hold, .sel, .cmp, .x, .wwl, .wd, .we, .trim, .therm);
 
