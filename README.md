@@ -76,6 +76,7 @@ Project rows of the whole circuit and the blocks:
 | flash_kickback | at most 0.1 LSB | 0.96 (fast), 1.04 (slow) | flash | open |
 | flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow | open |
 | slice_offset | at most 4 mV | 11.9 mV sigma over ten samples | slice, tt | open |
+| noise_3sigma | at most 0.12 LSB | 0.065 (slow) to 0.114 (fs): 3 sigma of the bitline's kT/C and the top comparator's input-referred noise, an estimate from .noise (`signoff sim` of f87128a) | noise, every corner | met |
 | cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, every corner | met |
 | cell_read_margin | at least 150 mV | 252 (sf) to 342 mV, extracted core | array, every corner | met |
 | array_write_errors, array_read_disturb | 0 cells | 0, extracted core | array, every corner | met |
@@ -93,6 +94,25 @@ on columns 1 to 3) and a bitline floor of 646 mV, from the held bitlines of the 
 the extracted core. The drop per count falls from about 36 mV at low counts to 34 mV at 16, because
 the read device leaves saturation near the floor and each counted cell refills its read node from
 the bitline after the pulse. The counts are still exact at every corner without mismatch.
+
+ngspice's devices are silent in transient, so the noise is an estimate from `.noise` at two
+operating points (the `noise` bench). One is the bitline at the end of its precharge, where `pre`
+falling freezes its kT/C. The other is the top comparator balanced at its tap, with column 0
+connected and the strobe low: its preamplifier's output noise from 1 kHz to 100 GHz, referred to
+`vin` by the preamplifier's gain. The latch's own noise at its decision is not counted. Figures
+from `signoff sim signoff/abecol.toml noise` of f87128a, schematic converter and mux, extracted core:
+
+| Corner | Preamplifier gain | Comparator, input-referred | Bitline kT/C | 3 sigma |
+| --- | --- | --- | --- | --- |
+| tt | 3.41 | 675 uV | 87 uV | 0.073 LSB |
+| slow | 4.22 | 536 uV | 76 uV | 0.065 LSB |
+| fast | 2.41 | 955 uV | 100 uV | 0.094 LSB |
+| sf | 3.73 | 582 uV | 80 uV | 0.070 LSB |
+| fs | 2.35 | 951 uV | 96 uV | 0.114 LSB |
+
+The bitline's figure is above the 63 uV of an ideal switch on 1.06 pF. Its spectrum at tt is flat
+at 3.5 nV/sqrt(Hz) up to the precharge pole, the thermal noise of about 0.75 kohm, where the
+precharge device's on-resistance is 0.41 kohm with 55 uA drawn (core bench).
 
 ## How it works
 
@@ -317,8 +337,8 @@ decks take the drawn core's extracted netlist; the pulse generator, row and writ
 flash converter and the DC bitcell are schematics. The cell runs and the transistor run use
 cycles of 4 half-clocks, precharge in half-clocks 0 and 1, and take column 0 0.2 ns before it
 would connect in half-clock 4; the model's benches use the architecture's 16. Last, 20 parts with
-mismatch (seeds 1 to 20) each calibrate through `abecol_ctrl` and compute 100 random dot products
-through `abecol_compose` (`benches/model/dot_tb.sv`), and `dot_rms_pct` is the RMS error of the
+mismatch (seeds 1 to 20) each calibrate and compute 100 random dot products through
+`abecol_logic` (`benches/model/dot_tb.sv`), and `dot_rms_pct` is the RMS error of the
 2,000 against their integer answers, in % of 3,600.
 
 Figures of the model against the extracted core, from `signoff sim signoff/abecol.toml model
@@ -350,8 +370,8 @@ are not modelled, so the two need not calibrate alike.
 Each corner of the model bench took 3.5 to 3.9 minutes of one core in these runs (cell deck 46
 to 54 s, bitline deck 24 to 32 s, transistor run 122 to 136 s, Icarus 13 to 15 s), about 19
 core-minutes for the five corners in CI. The planted fault `tests/faults/row9_on_x8.patch` (row
-9's read wordline on row 8's input bit) reruns the bench at all five corners, about as much
-again. On a patched copy it gave `vbl_error_mv` = 32.2 at tt and 30.9 at slow, both at count 9,
+9's read wordline on row 8's input bit) reruns the bench at tt alone, through the project row
+`model_agreement_typical`. On a patched copy it gave `vbl_error_mv` = 32.2 at tt and 30.9 at slow, both at count 9,
 with the model's parameter files unchanged. The model's own test and the new pytest tests take
 about 2 s.
 
