@@ -11,7 +11,7 @@ LEAVES := abecol_bitcell abecol_pgen abecol_cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlist layout layout-png rtl rtl-test model-test logic-netlist flow test check signoff \
-  clean array-mismatch crossed
+  clean array-mismatch crossed plots
 
 all: netlist rtl logic-netlist layout
 
@@ -119,3 +119,13 @@ crossed: netlist layout
 	signoff sim $(CROSSED) slice --corner $(CROSSED_CORNERS) \
 	  --samples 10 -j 2 --out build/crossed/slice || status=1; \
 	exit $$status
+
+# datasheet plots: the model against the transistors and the trim, at the five corners
+PLOT_CORNERS := tt,slow,fast,sf,fs
+
+# Rows meant for one corner are printed as missed at the others, so the runs' exit status is
+# left aside and the plot script fails on any record that a run did not leave.
+plots: netlist layout
+	-signoff sim signoff/abecol.toml model --corner $(PLOT_CORNERS) --samples 0 -j 3 --out build/plots/model
+	-signoff sim signoff/abecol.toml pgen --corner $(PLOT_CORNERS) --samples 0 -j 3 --out build/plots/pgen
+	$(PYTHON) -m abecol.plots build/plots doc
