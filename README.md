@@ -114,6 +114,12 @@ The bitline's figure is above the 63 uV of an ideal switch on 1.06 pF. Its spect
 at 3.5 nV/sqrt(Hz) up to the precharge pole, the thermal noise of about 0.75 kohm, where the
 precharge device's on-resistance is 0.41 kohm with 55 uA drawn (core bench).
 
+![Trim](doc/pulse_trim.png)
+
+One cell's bitline drop through its row driver against the trim code, untrimmed, at the five
+corners (`pgen` bench, schematic, `make plots` of 5c34468). The bar marks the window of the
+row pulse_full_scale at code 8.
+
 ## How it works
 
 Each input-bit cycle is 50 ns, sixteen half-clocks of the 160 MHz clock. The sensor's timing
@@ -357,6 +363,12 @@ bitline falls below its read nodes' precharged level (near count 5 at fast and f
 tt) the model falls further, by up to 4.3 mV at count 16. The bitline deck takes the bitline's
 capacitance during a fall under a test current, while the read nodes of the stored 1s follow the
 bitline with a lag, so part of their charge is missed (`doc/failures.rst`, real-number model).
+
+![Held bitline, model and transistors](doc/held_bitline.png)
+
+Column 0's held bitline against the number of open rows storing 1 at trim code 8, model (dashed)
+and transistors (solid, extracted core), and their difference, at the five corners (`make plots`,
+runs of 5c34468; the plot script is in 9c303e6).
 
 `model_dot_rms` is a stretch row and misses. With a comparator offset of 11.9 mV sigma (0.43
 LSB at 1.2 V) a conversion is often one count off, and a count of column 3 in the fourth input
