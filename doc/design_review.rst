@@ -53,7 +53,9 @@ tested now. A test marked "not yet" is still open and stands in
      - Code 0 is tried first and raises ``cal_fail`` if it reads 16. Valid
        final codes are 2 to 14, in five trials.
      - Icarus test ``make rtl-test`` (code 0 reads 16, no code reads 16,
-       ordinary searches), row calibration_cycles
+       ordinary searches), the ``logic`` bench around the model (a strong
+       and a weak part, reset released at a cycle boundary and in mid-cycle),
+       rows calibration_cycles and logic_bench
    * - The logic sampled ``therm`` and followed the phases on rising edges
        where they move, so a few ps of skew shifted data by one column.
      - Blocks the count rows at some skews
@@ -198,10 +200,87 @@ Second review of the plan
        cycle that applies bit 0. The last column of a vector is sampled at
        the first edge of the next cycle and still enters its own product.
      - ``make rtl-test``: a lone 1 in bit 0 gives 1, and two vectors back to
-       back give both products
+       back give both products; the ``logic`` bench composes eight vectors
+       back to back on the model, full scale and zero among them
    * - A part whose shortest passing code is 15 would get code 16, which
        wraps to 0, without ``cal_fail``.
      - Hides a failed calibration
      - Already handled: ``cal_fail`` rises whenever the shortest passing
        code is 14 or more, and the trim then saturates at 15.
      - ``make rtl-test`` cases with shortest codes 14, 15 and none
+
+Review of the corners work
+--------------------------
+
+The corners work was rerun and read again: the transfer at typical, ten
+held-out dot products through the whole circuit (three of them in mismatch
+samples with seeds that CI does not use), the flash bench at slow, the slice's
+mismatch run, the core's own sign-off and a Yosys and OpenSTA run of the logic.
+Of 240 held-out conversions one was wrong, at fs, where a count of 2 read 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The ``power`` bench integrated only the transistors' supply. The logic
+       ran in Icarus and cost nothing, yet mapped to the kit's cells it was
+       93 flip-flops and 449 gates on the 160 MHz clock, about 0.83 mW at the
+       typical Liberty with no data activity.
+     - The power row was not shown met
+     - The power bench now counts the whole block: the transistors from the
+       deck, and the logic from its mapped netlist run at gate level with the
+       deck's own sequence and priced by OpenSTA. The logic shares one phase
+       counter and runs its register groups on the kit's clock gate, which
+       took it from 1.154 mW to 0.342 mW in that run. The row is still
+       missed (0.683 mW) and stays listed.
+     - ``power`` bench (``analog_mw``, ``logic_mw``, ``power_mw``), row power
+   * - At slow, 1 mV below tap 16 read 15. After the ``vin`` reset every
+       preamplifier is fully steered, and its output node needs about 2.4 ns
+       to recover in a 3.1 ns window that starts only once ``vin`` settles.
+     - Blocks flash_decision
+     - Not fixed yet. A lighter preamplifier load (0.5/10 um instead of
+       0.5/20 um) decided in 1.27 ns at slow in a run made for the review,
+       but it halves the preamplifier's gain and so raises the slice offset.
+       The row already has three recorded attempts and stays listed.
+     - ``flash`` bench at slow, row flash_decision
+   * - This table claimed that the ``flash`` bench converts 0.1 LSB beyond
+       each tap after a column at 0 and at 16. It converted only tap 16, and
+       only after a zero column.
+     - A claim with no run behind it
+     - The ``flash`` bench now converts taps 1, 8, 15 and 16 each 0.1 LSB
+       above and below as ``vin`` lands at the strobe, once right after a
+       zero column and once right after a full-scale column, and counts the
+       wrong conversions. Four of the sixteen are wrong at slow (taps 15 and
+       16 from below, still recovering from the column's connection) and four
+       at fast (tap 1 from below and tap 8 from above, kicked by the latch
+       tails), so the row is listed.
+     - ``flash`` bench, row flash_taps at slow and fast
+   * - The slice offset of 11.9 mV sigma cannot be sized away. The input pair
+       alone gives about 4 mV, and the latch and regeneration pairs add about
+       15 and 22 mV behind a preamplifier gain of 2.5 to 3. At 1.08 V a 1
+       sigma slice misreads a count that sits half an LSB from its tap.
+     - Count errors of 1 are common under mismatch
+     - Not fixed yet. A start-up offset trim of each slice (sign and three
+       bits of preamplifier current, searched against its own tap) would
+       leave about 1.2 mV. The row slice_offset stays listed.
+     - ``slice`` mismatch run, ``transfer`` mismatch samples
+   * - The read nonlinearity of 0.27 LSB at typical is set by a threshold:
+       the thin-oxide read device's node refills only while the bitline
+       stays above about VDD minus a threshold, so no size of that device
+       moves the knee near count 7.
+     - Blocks the nonlinearity rows
+     - Not fixed yet. A thick-oxide read device with the pulse generator's
+       replicas matched and its ramp re-centred is the next attempt. The
+       first one took the untrimmed full scale out of its window at slow
+       (Design failures, "Read compresses near the floor"). The rows stay listed.
+     - ``column`` and ``transfer`` benches, rows transfer_inl_typical and
+       transfer_inl_corners
+
+The review also confirmed the core's DRC and LVS, the capacitor-via fault, the
+kickback of 1.04 LSB at slow, the hold droop of 10.7 mV at fast, the slice
+offset and the transfer at typical, and no run stopped in ten whole-circuit
+runs.
