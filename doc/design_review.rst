@@ -95,11 +95,13 @@ faults found there, with the test that now covers each.
      - The SR latch now sits behind equal inverter buffers and is a NOR latch,
        which took its hysteresis from 7 mV to 0.5 mV, and the ladder is
        16 kohm. Counts 0 to 16 are exact at typical. Kickback (about 1 LSB),
-       the slice offset (10 mV sigma) and 1 mV at tap 16 at slow are still
-       open and listed.
-     - ``flash`` bench at every corner (0.1 LSB beyond each tap, after a
-       column at 0 and at 16, both orders), ``slice`` mismatch run, rows
-       flash_kickback and flash_decision
+       the slice offset (10 mV sigma), 1 mV at tap 16 at slow and four of
+       the sixteen tap probes at slow and at fast are still open and listed.
+     - ``flash`` bench: a zero column, 1 mV below tap 16, count 8 and full
+       scale, then taps 1, 8, 15 and 16 each 0.1 LSB above and below as
+       ``vin`` lands at the strobe, once right after a zero column and once
+       right after a full-scale column (rows flash_taps at slow and fast,
+       flash_kickback and flash_decision); ``slice`` mismatch run
    * - The drop per count fell from 35.9 mV at count 5 to 33.6 mV at 16, an
        integral nonlinearity of 0.31 LSB against a typical budget of 0.5.
      - Blocks count_exact_typical at some counts

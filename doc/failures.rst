@@ -362,6 +362,22 @@ Strobe kickback of 0.65 LSB (open)
    devices' gate-drain capacitance. Not fixed yet; the row flash_kickback
    stands in the pending list.
 
+Taps missed 0.1 LSB at slow and fast (open)
+   The ``flash`` bench converts taps 1, 8, 15 and 16 each 0.1 LSB above and
+   below as ``vin`` lands at the strobe, right after a zero column and right
+   after a full-scale column. At tt, sf and fs all sixteen read right. At
+   slow, taps 15 and 16 probed below read one low after either column,
+   because those taps still sit 2.0 to 2.3 mV low at the strobe (2.2 to
+   2.5 mV at a 20 ps step ceiling) while they recover from the column's
+   connection. This is the recovery that keeps 1 mV at tap 16 from resolving.
+   At fast, tap 1 probed below reads 0 and tap 8 probed above reads 8, after
+   either column, although both taps are within 0.1 mV of their static value
+   at the strobe. Within 0.2 ns of the strobe edge the latch tails kick tap 8
+   down by about 59 mV and ``vin`` by 23 mV, and tap 1 by 10 mV against
+   28 mV on ``vin``, so each 3 mV input is decided inside a differential swing
+   ten times larger. Both are the open kickback and recovery rows seen from
+   the taps; the row flash_taps stands in the pending list.
+
 Mux on-resistance at slow (open)
    The pass gates reach 6.6 kohm near 0.5 VDD at slow, against 1 kohm. The
    column still settles to 1 mV in 1.45 ns there, so no count depends on it
@@ -455,6 +471,35 @@ An uncalibrated column read 15 for 16 (open)
 
 Logic and benches
 -----------------
+
+Bench bitlines stopped short of their level at slow
+   The first multi-cycle ``flash`` bench set every bitline through a 2u/4u
+   transmission gate driven from the rails and open for 6 ns a cycle. At slow
+   (1.08 V, -20 C) the two devices barely conduct at mid supply, so a bitline
+   moving from 0.69 V to 0.57 V stopped 15 to 25 mV short, by an amount that
+   depended on its previous level. The probe landings then moved with the
+   column before them by up to 8 mV, which looked like a converter memory.
+   Each bitline is now set for 25 ns or more between its own conversions,
+   with its switch gates driven 0.6 V beyond the rails while closed, and the
+   landings after a zero column and after a full-scale column agree within
+   0.2 mV at slow; at tt they stay about 0.6 mV apart.
+
+Probe landings missed their aim
+   A probe must land 0.1 LSB from its tap, and one correction through a
+   first run does not get there everywhere. A first run at a 1 ns ceiling put
+   landings up to 2 mV off, because ``vin`` still settles at the strobe and
+   the solver integrates that settling coarsely; 400 ps still gave 0.4 mV. At
+   trtol 7 the first run stopped on "timestep too small" at a strobe at sf.
+   A first run of cycle 0 alone missed by 0.8 mV at tt and fast, since after a
+   full-scale column ``vin`` lands about 0.6 mV higher at tt and the landing
+   bends near the supply. Calibrating all nine cycles at trtol 3 met the aim
+   within 0.003 LSB but took about 2.5 minutes a corner. The bench now
+   calibrates cycles 0 to 2, which hold the tap 8 and tap 1 probes after both
+   kinds of column, and sets the later probes from straight lines through
+   those landings. The worst probe then lands 0.012 LSB from its aim (tt), and
+   the deck gives no probe_errors figure past 0.02 LSB. It takes 107 to 119 s
+   of one core a corner on this machine with other runs beside it, against
+   39 s for the deck before the probes, run beside it at slow.
 
 A comparison inside a function argument
    ngspice rejects ``max(a lt b, c gt d)`` with "no function as max with that

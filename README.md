@@ -70,8 +70,9 @@ Project rows of the whole circuit and the blocks:
 | pulse_step, pulse_monotonic | at most 2.2 %, above 0 | 1.38 % to 1.56 % largest, 1.14 % to 1.43 % smallest | pgen, every corner | met |
 | pulse_full_scale | 2.58 to 3.02 % | 2.78 % (slow) to 2.85 % (fast) | pgen, every corner | met |
 | pulse_end, pulse_power | at most 4.5 ns, 20 uW (tt) | 2.19 to 3.21 ns (fs); 17.6 uW | pgen | met |
-| flash_kickback | at most 0.1 LSB | 0.96 (fast), 1.04 (slow) | flash | open |
+| flash_kickback | at most 0.1 LSB | 1.03 (fast), 1.03 (slow), from `signoff sim` of the flash bench in this tree (the rehearsal's deck gave 0.96 and 1.04) | flash | open |
 | flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow | open |
+| flash_taps | 0 conversions | 4 of 16 at slow (taps 15 and 16, 0.1 LSB below) and 4 at fast (tap 1 below, tap 8 above); 0 at tt, sf and fs run by hand; `signoff sim` of the flash bench in this tree | flash, slow and fast | open |
 | slice_offset | at most 4 mV | 11.9 mV sigma over ten samples | slice, tt | open |
 | cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, every corner | met |
 | cell_read_margin | at least 150 mV | 252 (sf) to 342 mV, extracted core | array, every corner | met |
