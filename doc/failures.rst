@@ -501,6 +501,22 @@ Probe landings missed their aim
    of one core a corner on this machine with other runs beside it, against
    39 s for the deck before the probes, run beside it at slow.
 
+Model benches' clock started on the wrong edge
+   The timing controller of the model benches counted its clock leaving x at
+   time zero as an edge, so half-clock 0 began at a falling edge and every
+   phase moved half a clock against the architecture's table. The logic still
+   composed right, because it aligns itself to ``pre``, but it then sampled
+   ``pre`` at the edges where ``pre`` moves. The logic bench found it: its
+   record of the counts that the logic takes was empty, because it looked for
+   them on rising edges. The controller now ignores time zero.
+
+Noise bench's bitline fed through 1 Gohm
+   The first noise bench held the bitline at tap 16 through 1 Gohm, to put
+   that resistor's own kT/C below the band. The leakage of the mux and the
+   input gates then dropped about 0.3 V across it, and the operating point
+   missed the tap by 312 mV (tt). The held bitline is now a noiseless source,
+   and its sampled kT/C is taken from the core at the end of its precharge.
+
 A comparison inside a function argument
    ngspice rejects ``max(a lt b, c gt d)`` with "no function as max with that
    arity". The benches write ``(a lt b) | (c gt d)`` instead.
