@@ -110,12 +110,12 @@ set num_threads=1
 
 * Nine cycles of four columns, slot 4c+j for column j of cycle c. Cycle 0 holds a zero column,
 * 1 mV below tap 16, count 8 and full scale. Each later cycle probes one tap and side twice,
-* in columns 1 and 3, right after a zero column and right after a full-scale column: taps 8
-* and 1 above, then below, then tap 15 and tap 16 above and below.
+* in columns 1 and 3, right after a zero column and right after a full-scale column: taps 8,
+* 1 and 15 above, the same below, then tap 16 above and below.
 * kind: 0 zero, 1 tap 16 less 1 mV, 2 count 8, 3 full scale, 4 probe 0.1 LSB beside its tap
 compose kind values 0 1 2 3 0 4 3 4 0 4 3 4 0 4 3 4 0 4 3 4 0 4 3 4 0 4 3 4 0 4 3 4 0 4 3 4
-compose tap values 0 16 0 0 0 8 0 8 0 1 0 1 0 8 0 8 0 1 0 1 0 15 0 15 0 15 0 15 0 16 0 16 0 16 0 16
-compose above values 0 0 0 0 0 1 0 1 0 1 0 1 0 0 0 0 0 0 0 0 0 1 0 1 0 0 0 0 0 1 0 1 0 0 0 0
+compose tap values 0 16 0 0 0 8 0 8 0 1 0 1 0 15 0 15 0 8 0 8 0 1 0 1 0 15 0 15 0 16 0 16 0 16 0 16
+compose above values 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 0 0 0
 compose release values 21.875n 31.25n 40.625n 62.5n
 let slot = vector(36)
 let rise = 50n*floor(slot/4) + 15.625n + 9.375n*(slot - 4*floor(slot/4))
@@ -164,13 +164,16 @@ foreach j 0 1 2 3
   alter @vset{$j}[pwl] = [ $points ]
 end
 
-* Calibration run, cycles 0 to 2, for where vin lands at their twelve strobes. Landings are
-* read at the strobe's own breakpoint, where the solver has a point.
-option trtol=1
-tran 20p 148n 0 200p
+* Calibration run, cycles 0 to 3, for where vin lands at their sixteen strobes. Landings are
+* read at the strobe's own breakpoint, where the solver has a point. At trtol 3 they agree
+* with the measured run within 0.1 mV at two thirds of its cost; trtol 7 stopped on
+* "timestep too small" at a strobe at sf, and a ceiling of 400 ps or more moved landings by
+* 0.4 to 2 mV.
+option trtol=3
+tran 20p 194n 0 200p
 meas tran vsup find v(VDD) at=1n
 let lsb = 0.0233*vsup
-foreach s 0 1 2 3 4 5 6 7 8 9 10 11
+foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let at = rise[$s]
   let vstrobe = -1
   meas tran vstrobe find v(vin) at=$&at
@@ -190,27 +193,35 @@ foreach s 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 2
   end
 end
 
-* Later slots take their level from straight lines through landings after a zero column:
-* zero, the tap 1 and tap 8 probes and tap 16 less 1 mV, with full scale below them. The
-* line from the tap 1 probe to zero serves down to 1 LSB below that probe, since the mux
-* offset bends the curve near the supply. After a
-* full-scale column vin lands 0.1 to 0.6 mV higher, which the probe pairs of cycles 1 and 2
-* give at taps 8 and 1; taps 15 and 16 take the tap 8 value.
-let full_high = landed[7] - landed[5]
-let full_low = landed[11] - landed[9]
-foreach s 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35
+* Later slots take their level from straight lines through the landings after a zero column
+* (zero, the probes of taps 1, 8 and 15, and tap 16 less 1 mV, with full scale below them).
+* The line from the tap 1 probe to zero serves down to 1 LSB below that probe, since the mux
+* offset bends the curve near the supply. After a full-scale column vin lands 0.1 to 0.6 mV
+* higher, which the probe pairs of cycles 1 to 3 give at taps 8, 1 and 15; a slot takes the
+* value of the nearest of them.
+let full_top = landed[11] - landed[9]
+let full_mid = landed[7] - landed[5]
+let full_low = landed[15] - landed[13]
+foreach s 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35
   if kind[$s] > 0
     let aim = target[$s]
     if kind[$s - 1] = 3
-      let aim = target[$s] - full_high
-      if target[$s] > landed[5]
-        let aim = target[$s] - full_low
+      let aim = target[$s] - full_low
+      if target[$s] > (landed[5] + landed[13])/2
+        let aim = target[$s] - full_mid
+      end
+      if target[$s] > (landed[9] + landed[5])/2
+        let aim = target[$s] - full_top
       end
     end
     let low = 3
     let high = 1
     if aim > landed[1]
       let low = 1
+      let high = 13
+    end
+    if aim > landed[13]
+      let low = 13
       let high = 5
     end
     if aim > landed[5]
@@ -226,8 +237,8 @@ foreach s 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 3
   end
 end
 
-* cycle 0 corrected through each column's own share gain, cycle 1 through the mean slope
-* and cycle 2 through the slope between its tap 1 probe and the zero column
+* Cycle 0 is corrected through each column's own share gain, and the probes of cycles 1 to 3
+* through the mean slope, or near the supply through the slope from the tap 1 probe to zero.
 let target[1] = tap_strobe - 1m
 let mean_gain = (landed[0] - landed[1])/(level[0] - level[1])
 let top_gain = (landed[0] - landed[9])/(level[0] - level[9])
@@ -235,7 +246,7 @@ foreach s 1 2 3
   let gain = (vsup - landed[$s])/(vsup - level[$s])
   let level[$s] = level[$s] + (target[$s] - landed[$s])/gain
 end
-foreach s 5 6 7 10
+foreach s 5 6 7 10 13 14 15
   let level[$s] = level[$s] + (target[$s] - landed[$s])/mean_gain
 end
 foreach s 9 11
@@ -258,6 +269,7 @@ end
 
 * Measured run. At trtol 1 a 200 ps ceiling gives the same 36 codes as a 20 ps one at slow and
 * fast, in half the time.
+option trtol=1
 tran 20p 448n 0 200p
 meas tran vsup find v(VDD) at=1n
 meas tran tap16 find v(xflash.tap16) at=12n

@@ -492,14 +492,16 @@ Probe landings missed their aim
    trtol 7 the first run stopped on "timestep too small" at a strobe at sf.
    A first run of cycle 0 alone missed by 0.8 mV at tt and fast, since after a
    full-scale column ``vin`` lands about 0.6 mV higher at tt and the landing
-   bends near the supply. Calibrating all nine cycles at trtol 3 met the aim
-   within 0.003 LSB but took about 2.5 minutes a corner. The bench now
-   calibrates cycles 0 to 2, which hold the tap 8 and tap 1 probes after both
-   kinds of column, and sets the later probes from straight lines through
-   those landings. The worst probe then lands 0.012 LSB from its aim (tt), and
-   the deck gives no probe_errors figure past 0.02 LSB. It takes 107 to 119 s
-   of one core a corner on this machine with other runs beside it, against
-   39 s for the deck before the probes, run beside it at slow.
+   bends near the supply, and one of cycles 0 to 2 still missed by 0.6 mV at
+   tap 15 once the tails shared one bias line. Calibrating all nine cycles
+   met the aim within 0.003 LSB but took about 2.5 minutes a corner. The
+   bench now calibrates cycles 0 to 3 at trtol 3, which hold the probes of
+   taps 8, 1 and 15 after both kinds of column, and sets the later probes from
+   straight lines through those landings. The worst probe then lands 0.005
+   LSB from its aim (slow), and the deck gives no probe_errors figure past
+   0.02 LSB. It takes 98 to 114 s of one core a corner (``signoff sim``, two
+   runs side by side with other work on the machine), against 43 s for the
+   deck before the probes, run beside it at slow.
 
 A comparison inside a function argument
    ngspice rejects ``max(a lt b, c gt d)`` with "no function as max with that
