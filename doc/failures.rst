@@ -378,6 +378,31 @@ Taps missed 0.1 LSB at slow and fast (open)
    ten times larger. Both are the open kickback and recovery rows seen from
    the taps; the row flash_taps stands in the pending list.
 
+A bias branch in every slice
+   Each slice biased its preamplifier tail from its own 500 kohm rppd and
+   1u/1u diode, 1.7 uA a branch at tt, so the sixteen branches took about
+   33 uW of the converter's 280 uW. One branch of four such units, four rppd
+   and four diodes in parallel, now sets the gate voltage of all sixteen
+   tails over one line. It gives the same voltage as the unit branch at every
+   corner, so the tails keep their current. The converter's own supply on the
+   ``flash`` bench (schematic) fell from 280.4 to 255.0 uW at tt, 200.0 to
+   183.3 at slow, 383.6 to 346.7 at fast, 217.7 to 198.8 at sf and 225.6 to
+   204.7 at fs. The line dips by up to 8 mV when a column connects, 5 mV are
+   left at the strobe and the strobe itself moves it by 0.1 mV, alike in every
+   slice. Kickback moved by at most 0.05 mV, the decision time by at most 7 ps,
+   and every probe read as before. The ``leak`` bench at fast still reads 0
+   (1.46 mV drop against 1.66), and the ``slice`` bench gives 8.26 mV sigma
+   over thirty samples against 8.98 (7.98 and 11.9 over ten; removing two
+   devices from the slice changed the mismatch draws). From power-up the line
+   settles to 0.01 mV within 60 ns at slow, against 30 ns for a slice's own
+   node, which is still before the first conversion the logic samples.
+
+   Not kept: two units (250.7 uW at tt, 16.9 mV of ripple, 0.5 mV still off
+   60 ns after power-up at slow; three units left 0.06 mV there), and four
+   units with a 12 um cap_cmim square (0.22 pF) on the line, which cut the
+   ripple from 13.6 to 9.6 mV peak to peak but slowed the start-up and moved
+   no figure of the ``flash`` bench at tt.
+
 Mux on-resistance at slow (open)
    The pass gates reach 6.6 kohm near 0.5 VDD at slow, against 1 kohm. The
    column still settles to 1 mV in 1.45 ns there, so no count depends on it

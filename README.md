@@ -54,7 +54,7 @@ Rows of the specification:
 | checkerboard | 0 cells | 0 at each of the five corners (128 reads each), extracted core | checker, every corner | met |
 | cycle_time | at most 50 ns | 45.15 ns, extracted core | cycle, slow | met |
 | zero_column | code 0 | 0, a zero column converted right after a full-scale one | leak, fast | met |
-| power | at most 0.40 mW | 0.341 mW | power, tt, fixed code 8 over one composed vector | met |
+| power | at most 0.40 mW | 0.341 mW; one shared tail bias line has since taken 25 uW off the converter (flash bench, tt), not yet seen by a power run | power, tt, fixed code 8 over one composed vector | met |
 | model_agreement, model_dot_rms | | not built | | open |
 | logic_bench, logic_reset, flow_* | | not built (the logic's own Icarus test passes 47 of 47 checks) | | open |
 
@@ -73,7 +73,7 @@ Project rows of the whole circuit and the blocks:
 | flash_kickback | at most 0.1 LSB | 1.03 (fast), 1.03 (slow), from `signoff sim` of the flash bench in this tree (the rehearsal's deck gave 0.96 and 1.04) | flash | open |
 | flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow | open |
 | flash_taps | 0 conversions | 4 of 16 at slow (taps 15 and 16, 0.1 LSB below) and 4 at fast (tap 1 below, tap 8 above); 0 at tt, sf and fs run by hand; `signoff sim` of the flash bench in this tree | flash, slow and fast | open |
-| slice_offset | at most 4 mV | 11.9 mV sigma over ten samples | slice, tt | open |
+| slice_offset | at most 4 mV | 7.98 mV sigma over ten samples, 8.26 over thirty (`signoff sim` of this tree; 11.9 and 8.98 before the shared bias line, whose removed devices changed the mismatch draws) | slice, tt | open |
 | cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, every corner | met |
 | cell_read_margin | at least 150 mV | 252 (sf) to 342 mV, extracted core | array, every corner | met |
 | array_write_errors, array_read_disturb | 0 cells | 0, extracted core | array, every corner | met |
