@@ -199,6 +199,10 @@ Each whole-circuit bench, its simulated input-bit cycles and its runs:
 | `power` | 7 (fixed code 8) | 1 | power |
 | `leak` | 2 (fixed code 15) | 1, and 1 for the planted fault | zero_column |
 
+Of the block benches `flash` is the longest. It converts 36 columns in nine cycles after a
+four-cycle calibration run, about 100 to 115 s of one core a corner (`signoff sim`, two runs side
+by side), against about 40 s before it probed the taps, and CI runs it at slow and fast.
+
 The `column` bench reads one column at a fixed trim code with 0 to 16 open rows, one pulse each, and
 prints the held drop per count and its nonlinearity on the transfer's definition. Through `signoff
 sim signoff/abecol.toml column --corner tt --samples 0` (about 7 minutes) it runs on the extracted
