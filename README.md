@@ -54,7 +54,7 @@ Rows of the specification:
 | checkerboard | 0 cells | 0 at each of the five corners (128 reads each), extracted core | checker, every corner | met |
 | cycle_time | at most 50 ns | 45.15 ns, extracted core | cycle, slow | met |
 | zero_column | code 0 | 0, a zero column converted right after a full-scale one | leak, fast | met |
-| power | at most 0.40 mW | 0.683 mW: 0.341 mW of transistors and 0.342 mW of logic (run of e9974b1, see Logic) | power, tt, fixed code 8 over one composed vector | open |
+| power | at most 0.40 mW | 0.683 mW: 0.341 mW of transistors and 0.342 mW of logic (run of e9974b1, see Logic); one shared tail bias line has since taken 25 uW off the converter (flash bench, tt), not yet seen by a power run | power, tt, fixed code 8 over one composed vector | open |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.384 ns and 0.131 ns, worst of slow and fast, 5 % derate (run of f325179) | flow | met |
 | flow_violations | 0 | 0 routing and antenna violations (run of f325179) | flow | met |
 | model_agreement | at most 10 mV | 3.15 (tt), 3.39 (slow), 4.24 (fast), 2.34 (sf), 4.33 mV (fs), model against the extracted core (not the rehearsal: `signoff sim` of d860612) | model, every corner | met |
@@ -76,7 +76,7 @@ Project rows of the whole circuit and the blocks:
 | flash_kickback | at most 0.1 LSB | 1.03 (fast), 1.03 (slow), from `signoff sim` of the flash bench in this tree (the rehearsal's deck gave 0.96 and 1.04) | flash | open |
 | flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow | open |
 | flash_taps | 0 conversions | 4 of 16 at slow (taps 15 and 16, 0.1 LSB below) and 4 at fast (tap 1 below, tap 8 above); 0 at tt, sf and fs run by hand; `signoff sim` of the flash bench in this tree | flash, slow and fast | open |
-| slice_offset | at most 4 mV | 11.9 mV sigma over ten samples | slice, tt | open |
+| slice_offset | at most 4 mV | 7.98 mV sigma over ten samples, 8.26 over thirty (`signoff sim` of this tree; 11.9 and 8.98 before the shared bias line, whose removed devices changed the mismatch draws) | slice, tt | open |
 | noise_3sigma | at most 0.12 LSB | 0.065 (slow) to 0.114 (fs): 3 sigma of the bitline's kT/C and the top comparator's input-referred noise, an estimate from .noise (`signoff sim` of f87128a) | noise, every corner | met |
 | cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, every corner | met |
 | cell_read_margin | at least 150 mV | 252 (sf) to 342 mV, extracted core | array, every corner | met |
@@ -434,6 +434,9 @@ Each whole-circuit bench, its simulated input-bit cycles and its runs:
 
 The `flow` bench adds about 3.5 CPU-minutes on two threads and simulates no cycle of the circuit.
 The logic's gate-level run in the `power` bench's post takes about a second.
+Of the block benches `flash` is the longest. It converts 36 columns in nine cycles after a
+four-cycle calibration run, about 100 to 115 s of one core a corner (`signoff sim`, two runs side
+by side), against about 40 s before it probed the taps, and CI runs it at slow and fast.
 
 The `column` bench reads one column at a fixed trim code with 0 to 16 open rows, one pulse each, and
 prints the held drop per count and its nonlinearity on the transfer's definition. Through `signoff
