@@ -1,106 +1,61 @@
 * ABECOL flash converter, sixteen taps and comparators
 .subckt abecol_flash vin cmp therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 VDD VSS
 
-* strobe buffer
-Xstrobe_p0 cmp_n cmp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* first stage, light load on the cmp line, fans out 1 to 9
+* strobe buffer, fans out 1 to 9
+Xstrobe_p0 cmp_n cmp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load on the cmp line
 Xstrobe_n0 cmp_n cmp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* first stage
-Xstrobe_p1 strobe cmp_n VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* about 0.12 pF of latch gates and wire in 50 ps
+Xstrobe_p1 strobe cmp_n VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 0.12 pF of latch gates and wire in 50 ps
 Xstrobe_n1 strobe cmp_n VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* same load, falling edge
 
 * ladder of identical units of about 370 ohm, one unit per LSB, about 16 kohm in all
 * The half units at both ends are two units in parallel, so every tap is a ratio of equal parts.
-Xtop VDD tap1 VSS rppd w=3u l=4.05u b=0 m=2
-* half unit above tap1
+* The units are 3 um wide so that the taps recover from a column connection before the strobe.
+Xtop VDD tap1 VSS rppd w=3u l=4.05u b=0 m=2 ; half unit above tap1
 Xladder1 tap1 tap2 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder2 tap2 tap3 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder3 tap3 tap4 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder4 tap4 tap5 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder5 tap5 tap6 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder6 tap6 tap7 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder7 tap7 tap8 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder8 tap8 tap9 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder9 tap9 tap10 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder10 tap10 tap11 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder11 tap11 tap12 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder12 tap12 tap13 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder13 tap13 tap14 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder14 tap14 tap15 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
 Xladder15 tap15 tap16 VSS rppd w=3u l=4.05u b=0
-* one LSB, 3 um wide so the taps recover from a column connection before the strobe
+
+* 27.5 units below tap16
 Xbottom1 tap16 bottom1 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom2 bottom1 bottom2 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom3 bottom2 bottom3 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom4 bottom3 bottom4 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom5 bottom4 bottom5 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom6 bottom5 bottom6 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom7 bottom6 bottom7 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom8 bottom7 bottom8 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom9 bottom8 bottom9 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom10 bottom9 bottom10 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom11 bottom10 bottom11 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom12 bottom11 bottom12 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom13 bottom12 bottom13 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom14 bottom13 bottom14 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom15 bottom14 bottom15 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom16 bottom15 bottom16 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom17 bottom16 bottom17 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom18 bottom17 bottom18 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom19 bottom18 bottom19 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom20 bottom19 bottom20 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom21 bottom20 bottom21 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom22 bottom21 bottom22 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom23 bottom22 bottom23 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom24 bottom23 bottom24 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom25 bottom24 bottom25 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom26 bottom25 bottom26 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
 Xbottom27 bottom26 bottom27 VSS rppd w=3u l=4.05u b=0
-* 27.5 units below tap16
-Xbottom28 bottom27 VSS VSS rppd w=3u l=4.05u b=0 m=2
-* last half unit
+Xbottom28 bottom27 VSS VSS rppd w=3u l=4.05u b=0 m=2 ; last half unit
 
 * preamplifier tail bias, one branch for all sixteen tails
 * Four copies of the unit branch each slice used to have set the same gate voltage at every
@@ -108,10 +63,8 @@ Xbottom28 bottom27 VSS VSS rppd w=3u l=4.05u b=0 m=2
 * strobe, alike in every slice, so all tails move together; the strobe itself moves it by
 * 0.1 mV. Four units settle it to 0.01 mV within 60 ns of power-up at slow, before the first
 * conversion the logic samples; two left 0.5 mV there.
-Xbias_r VDD bias VSS rppd w=0.5u l=960u b=0 m=4
-* 500 kohm a unit, 1.7 uA at tt
-Xbias_m bias bias VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4
-* each unit 1/2.4 of a tail
+Xbias_r VDD bias VSS rppd w=0.5u l=960u b=0 m=4 ; 500 kohm a unit, 1.7 uA at tt
+Xbias_m bias bias VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4 ; each unit 1/2.4 of a tail
 
 * comparators, slice k reads tap k
 Xslice1 vin tap1 strobe therm0 VDD VSS bias abecol_cmp
@@ -131,11 +84,8 @@ Xslice14 vin tap14 strobe therm13 VDD VSS bias abecol_cmp
 Xslice15 vin tap15 strobe therm14 VDD VSS bias abecol_cmp
 Xslice16 vin tap16 strobe therm15 VDD VSS bias abecol_cmp
 
-* estimated wire loads, length times 0.2 fF/um
+* estimated wire loads, length times 0.2 fF/um, each line about 200 um along the sixteen slices
 cw_vin vin VSS 40f
-* vin runs about 200 um along the sixteen slices
 cw_strobe strobe VSS 40f
-* strobe runs about 200 um along the sixteen slices
 cw_bias bias VSS 40f
-* bias runs about 200 um along the sixteen slices
 .ends
