@@ -33,12 +33,7 @@ xstrobe_p1 strobe cmp_n VDD VDD sg13_lv_pmos w=6u l=0.13u
 xstrobe_n1 strobe cmp_n VSS VSS sg13_lv_nmos w=3u l=0.13u
 cw_strobe strobe VSS 0.12p
 
-* tail bias line as the converter makes it
-xbias_r VDD bias VSS rppd w=0.5u l=960u b=0 m=4
-xbias_m bias bias VSS VSS sg13_lv_nmos w=1u l=1u m=4
-cw_bias bias VSS 40f
-
-xslice vin vref strobe out VDD VSS bias abecol_cmp
+xslice vin vref strobe out VDD VSS abecol_cmp
 cload out VSS 12f
 
 .save v(VDD) v(vin) v(vref) v(out)

@@ -378,7 +378,7 @@ Taps missed 0.1 LSB at slow and fast (open)
    ten times larger. Both are the open kickback and recovery rows seen from
    the taps; the row flash_taps stands in the pending list.
 
-A bias branch in every slice
+A bias branch in every slice (attempt, not kept)
    Each slice biased its preamplifier tail from its own 500 kohm rppd and
    1u/1u diode, 1.7 uA a branch at tt, so the sixteen branches took about
    33 uW of the converter's 280 uW. One branch of four such units, four rppd
@@ -397,7 +397,20 @@ A bias branch in every slice
    settles to 0.01 mV within 60 ns at slow, against 30 ns for a slice's own
    node, which is still before the first conversion the logic samples.
 
-   Not kept: two units (250.7 uW at tt, 16.9 mV of ripple, 0.5 mV still off
+   The whole circuit lost a binding row with it. In the CI run of 6030dbf
+   the fixed-seed transfer sample fast 1 calibrated to code 12 and read up to
+   two counts high on the uncalibrated columns (count_error_mismatch 2 against
+   1, count 10 read as 12 on column 2), while the other 24 samples held 1 or
+   less. With two devices fewer in every slice each sample draws a different
+   mismatch, and this draw gave comparator 16 enough offset to pull column
+   0's calibration a step long (the offset of comparator 16 through the
+   calibrated gain, in ABECOL architecture, "Error budget"). The slice offset itself is the open row
+   slice_offset. The per-slice branches are back, with which the same sample
+   reads within one count (`signoff sim` of the transfer at fast, samples 1
+   and 2, on the tree that restores them), and the shared line waits for an
+   offset trim.
+
+   Also not kept: two units (250.7 uW at tt, 16.9 mV of ripple, 0.5 mV still off
    60 ns after power-up at slow; three units left 0.06 mV there), and four
    units with a 12 um cap_cmim square (0.22 pF) on the line, which cut the
    ripple from 13.6 to 9.6 mV peak to peak but slowed the start-up and moved

@@ -57,35 +57,25 @@ Xbottom26 bottom25 bottom26 VSS rppd w=3u l=4.05u b=0
 Xbottom27 bottom26 bottom27 VSS rppd w=3u l=4.05u b=0
 Xbottom28 bottom27 VSS VSS rppd w=3u l=4.05u b=0 m=2 ; last half unit
 
-* preamplifier tail bias, one branch for all sixteen tails
-* Four copies of the unit branch each slice used to have set the same gate voltage at every
-* corner. A column connection pulls the line down by up to 8 mV and 5 mV are left at the
-* strobe, alike in every slice, so all tails move together; the strobe itself moves it by
-* 0.1 mV. Four units settle it to 0.01 mV within 60 ns of power-up at slow, before the first
-* conversion the logic samples; two left 0.5 mV there.
-Xbias_r VDD bias VSS rppd w=0.5u l=960u b=0 m=4 ; 500 kohm a unit, 1.7 uA at tt
-Xbias_m bias bias VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4 ; each unit 1/2.4 of a tail
-
 * comparators, slice k reads tap k
-Xslice1 vin tap1 strobe therm0 VDD VSS bias abecol_cmp
-Xslice2 vin tap2 strobe therm1 VDD VSS bias abecol_cmp
-Xslice3 vin tap3 strobe therm2 VDD VSS bias abecol_cmp
-Xslice4 vin tap4 strobe therm3 VDD VSS bias abecol_cmp
-Xslice5 vin tap5 strobe therm4 VDD VSS bias abecol_cmp
-Xslice6 vin tap6 strobe therm5 VDD VSS bias abecol_cmp
-Xslice7 vin tap7 strobe therm6 VDD VSS bias abecol_cmp
-Xslice8 vin tap8 strobe therm7 VDD VSS bias abecol_cmp
-Xslice9 vin tap9 strobe therm8 VDD VSS bias abecol_cmp
-Xslice10 vin tap10 strobe therm9 VDD VSS bias abecol_cmp
-Xslice11 vin tap11 strobe therm10 VDD VSS bias abecol_cmp
-Xslice12 vin tap12 strobe therm11 VDD VSS bias abecol_cmp
-Xslice13 vin tap13 strobe therm12 VDD VSS bias abecol_cmp
-Xslice14 vin tap14 strobe therm13 VDD VSS bias abecol_cmp
-Xslice15 vin tap15 strobe therm14 VDD VSS bias abecol_cmp
-Xslice16 vin tap16 strobe therm15 VDD VSS bias abecol_cmp
+Xslice1 vin tap1 strobe therm0 VDD VSS abecol_cmp
+Xslice2 vin tap2 strobe therm1 VDD VSS abecol_cmp
+Xslice3 vin tap3 strobe therm2 VDD VSS abecol_cmp
+Xslice4 vin tap4 strobe therm3 VDD VSS abecol_cmp
+Xslice5 vin tap5 strobe therm4 VDD VSS abecol_cmp
+Xslice6 vin tap6 strobe therm5 VDD VSS abecol_cmp
+Xslice7 vin tap7 strobe therm6 VDD VSS abecol_cmp
+Xslice8 vin tap8 strobe therm7 VDD VSS abecol_cmp
+Xslice9 vin tap9 strobe therm8 VDD VSS abecol_cmp
+Xslice10 vin tap10 strobe therm9 VDD VSS abecol_cmp
+Xslice11 vin tap11 strobe therm10 VDD VSS abecol_cmp
+Xslice12 vin tap12 strobe therm11 VDD VSS abecol_cmp
+Xslice13 vin tap13 strobe therm12 VDD VSS abecol_cmp
+Xslice14 vin tap14 strobe therm13 VDD VSS abecol_cmp
+Xslice15 vin tap15 strobe therm14 VDD VSS abecol_cmp
+Xslice16 vin tap16 strobe therm15 VDD VSS abecol_cmp
 
 * estimated wire loads, length times 0.2 fF/um, each line about 200 um along the sixteen slices
 cw_vin vin VSS 40f
 cw_strobe strobe VSS 40f
-cw_bias bias VSS 40f
 .ends

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {preamplifier, tail mirrored from the converter's shared bias line} -400 -600 0 0 0.3 0.3 {}
+T {preamplifier, biased from a resistor through a mirror} -400 -600 0 0 0.3 0.3 {}
 T {StrongARM latch, strobed by cmp} -400 -570 0 0 0.3 0.3 {}
 T {buffers, NOR latch and output} -400 -540 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=vin}
@@ -13,7 +13,6 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=cmp}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=bias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Min
 l=0.48u
 w=4u
@@ -40,6 +39,31 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 320 30 2 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {Mref matches Min} 240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rbias
+w=0.5u
+l=960u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 -30 2 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 30 2 0 {name=l10 sig_type=std_logic lab=bias}
+T {Rbias 500 kohm sets 1.5 uA} 540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mbias
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -30 2 0 {name=l11 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 880 0 0 0 {name=l12 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 920 30 2 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 0 2 0 {name=l14 sig_type=std_logic lab=VSS}
+T {Mbias mirror reference} 840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mtail_amp
 l=1u
 w=2.4u
@@ -52,7 +76,7 @@ C {lab_pin.sym} 1220 -30 2 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1220 30 2 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 2 0 {name=l18 sig_type=std_logic lab=VSS}
-T {Mtail_amp 2.4 times the bias unit, long for output resistance} 1140 60 0 0 0.2 0.2 {}
+T {Mtail_amp 3.6 uA, long for output resistance} 1140 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 0 0 0 {name=Rvin
 w=0.5u
 l=20u

@@ -31,6 +31,3 @@ T {VDD} 5 -78 0 0 0.2 0.2 {}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
 L 4 0 80 0 100 {}
 T {VSS} 5 62 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=bias dir=in}
-L 4 -100 60 -80 60 {}
-T {bias} -75 54 0 0 0.2 0.2 {}

@@ -54,7 +54,7 @@ Rows of the specification:
 | checkerboard | 0 cells | 0 at each of the five corners (128 reads each), extracted core | checker, every corner | met |
 | cycle_time | at most 50 ns | 45.15 ns, extracted core | cycle, slow | met |
 | zero_column | code 0 | 0, a zero column converted right after a full-scale one | leak, fast | met |
-| power | at most 0.40 mW | 0.658 mW: 0.316 mW of transistors, with the converter's shared tail bias, and 0.342 mW of logic (`signoff sim` of f6304ec, see Logic) | power, tt, fixed code 8 over one composed vector | open |
+| power | at most 0.40 mW | 0.683 mW: 0.341 mW of transistors and 0.342 mW of logic (run of e9974b1, see Logic) | power, tt, fixed code 8 over one composed vector | open |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.384 ns and 0.131 ns, worst of slow and fast, 5 % derate (run of f325179) | flow | met |
 | flow_violations | 0 | 0 routing and antenna violations (run of f325179) | flow | met |
 | model_agreement | at most 10 mV | 3.15 (tt), 3.39 (slow), 4.24 (fast), 2.34 (sf), 4.33 mV (fs), model against the extracted core (not the rehearsal: `signoff sim` of d860612) | model, every corner | met |
@@ -76,7 +76,7 @@ Project rows of the whole circuit and the blocks:
 | flash_kickback | at most 0.1 LSB | 1.03 (fast), 1.03 (slow), from `signoff sim` of the flash bench in this tree (the rehearsal's deck gave 0.96 and 1.04) | flash | open |
 | flash_decision | at most 1.5 ns | 1 mV below tap 16 reads 15 at slow, so no time is printed | flash, slow | open |
 | flash_taps | 0 conversions | 4 of 16 at slow (taps 15 and 16, 0.1 LSB below) and 4 at fast (tap 1 below, tap 8 above); 0 at tt, sf and fs run by hand; `signoff sim` of the flash bench in this tree | flash, slow and fast | open |
-| slice_offset | at most 4 mV | 7.98 mV sigma over ten samples, 8.26 over thirty (`signoff sim` of this tree; 11.9 and 8.98 before the shared bias line, whose removed devices changed the mismatch draws) | slice, tt | open |
+| slice_offset | at most 4 mV | 11.9 mV sigma over ten samples | slice, tt | open |
 | noise_3sigma | at most 0.12 LSB | 0.065 (slow) to 0.114 (fs): 3 sigma of the bitline's kT/C and the top comparator's input-referred noise, an estimate from .noise (`signoff sim` of f87128a) | noise, every corner | met |
 | cell_write | at most 3.125 ns | 0.12 to 0.25 ns | bitcell, every corner | met |
 | cell_read_margin | at least 150 mV | 252 (sf) to 342 mV, extracted core | array, every corner | met |
@@ -228,18 +228,19 @@ The `power` bench counts the whole block. The deck gives the transistors' share,
 the mapped netlist at gate level in Icarus with the kit's cell models and the SDF of OpenSTA
 (typical), through a calibration against a behavioural array and then the deck's own seeded
 weights and vector. OpenSTA's `report_power` with the run's VCD over the deck's four-cycle window
-gives the logic's share. The run of f6304ec (tt, schematic blocks and the extracted core) printed:
+gives the logic's share. The run of e9974b1 (tt, schematic blocks and the extracted core) printed:
 
 | Figure | Value |
 | --- | --- |
-| `analog_mw` | 0.316 mW |
+| `analog_mw` | 0.341 mW |
 | `logic_mw` | 0.342 mW |
-| `power_mw` | 0.658 mW, against 0.40 |
+| `power_mw` | 0.683 mW, against 0.40 |
 
-The converter's shared tail bias took the transistors from 0.341 mW (run of e9974b1) to
-0.316 mW. The logic as it was before (two phase counters, every register on the free-running
-clock) drew 1.154 mW in the same gate-level run. The row stays open: the phase counter, the clock
-root and `x` alone take about 83 uW, nearly all of the 84 uW left beside the transistors. Run by hand on the
+The logic as it was before (two phase counters, every register on the free-running clock) drew
+1.154 mW in the same gate-level run. The row stays open: the phase counter, the clock root and
+`x` alone take about 83 uW, more than the 59 uW left beside the transistors. A converter with one
+shared tail bias branch drew 25 uW less (0.658 mW in all, `signoff sim` of f6304ec) but is not
+kept (`doc/failures.rst`, "A bias branch in every slice"). Run by hand on the
 routed netlist of f325179 with its extracted wiring and clock tree, the same sequence draws
 0.635 mW, so the mapped netlist's figure is low. The attempts and the reasons are in `doc/failures.rst`.
 
