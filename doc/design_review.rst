@@ -281,6 +281,12 @@ Of 240 held-out conversions one was wrong, at fs, where a count of 2 read 3.
        (Design failures, "Read compresses near the floor"). The rows stay listed.
      - ``column`` and ``transfer`` benches, rows transfer_inl_typical and
        transfer_inl_corners
+   * - Fast, extracted core, code 9: column 2 read 9 for 8 and 8 for 7;
+       the latch tails' kick pulled ``vin`` below the tap.
+     - Within one count
+     - Not fixed
+     - No CI run; the mechanism is in rows flash_kickback and flash_taps
+       at fast, listed
 
 The review also confirmed the core's DRC and LVS, the capacitor-via fault, the
 kickback of 1.04 LSB at slow, the hold droop of 10.7 mV at fast, the slice

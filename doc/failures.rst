@@ -310,8 +310,9 @@ Full scale off at the crossed corners (open)
    1.50 %, the smallest 1.28 %, the code-15 end 3.42 ns at fs (4.45 ns at
    slow hot) and the power 18.2 uW at tt. One transfer run at each locked
    corner (extracted core, no mismatch samples) calibrates to codes 8 (tt),
-   10 (slow), 7 (fast), 8 (sf) and 8 (fs), with every count and product
-   exact and sixteen open rows reading 16; INL is 0.26, 0.14, 0.31, 0.21
+   10 (slow), 7 (fast), 8 (sf) and 8 (fs), with every count that the
+   transfer bench applies and every product exact and sixteen open rows
+   reading 16; INL is 0.26, 0.14, 0.31, 0.21
    and 0.25 LSB. The 25 mismatch samples and the crossing where calibration
    failed have not been run with it, so it is not merged yet; the margins
    at slow hot (1.0 %) and fast cold (1.3 %) are thin.

@@ -47,7 +47,7 @@ Rows of the specification:
 | --- | --- | --- | --- | --- |
 | count_exact_typical | 0 counts | 0 | transfer, tt | met |
 | dot_exact_typical | 0 | 0 | transfer, tt | met |
-| count_error_corners | at most 1 count | 0 at each of the five corners | transfer, every corner | met |
+| count_error_corners | at most 1 count | at most 1; 0 on the counts that the transfer bench applies, but counts near mid-scale were seen one high at fast | transfer, every corner | met |
 | count_error_mismatch | at most 1 count | 1 at most in each of the 25 samples; calibrated codes 6 to 12 | transfer, five samples a corner | met |
 | calibration_cycles | at most 64 | 43 | transfer, every corner and sample | met |
 | calibration_code | 1 to 14 | 9 (tt), 7 (slow), 9 (fast), 5 (sf), 8 (fs); 6 to 12 in the samples | transfer, every corner | met |
@@ -94,7 +94,7 @@ At tt the calibrated transfer has a gain of 34.6 mV per count on column 0 (33.9,
 on columns 1 to 3) and a bitline floor of 646 mV, from the held bitlines of the transfer bench on
 the extracted core. The drop per count falls from about 36 mV at low counts to 34 mV at 16, because
 the read device leaves saturation near the floor and each counted cell refills its read node from
-the bitline after the pulse. The counts are still exact at every corner without mismatch.
+the bitline after the pulse. Without mismatch, a count near mid-scale can read one high at fast.
 
 ngspice's devices are silent in transient, so the noise is an estimate from `.noise` at two
 operating points (the `noise` bench). One is the bitline at the end of its precharge, where `pre`
@@ -129,8 +129,11 @@ generator then makes one read-wordline pulse whose width is set by `trim`, and e
 bit is 1 opens for that long. A cell that stores 1 sinks its read current for the width of the pulse,
 so its bitline falls by one packet, and the 1 pF cap_cmim on the bitline holds the result. The mux
 then presents the four columns in turn (half-clocks 4, 7, 10 and 13), resetting `vin` to VDD between
-them, and the flash converter strobes each one (`cmp` in half-clocks 5, 8, 11 and 14). The count is
-the number of its sixteen comparators that fire.
+them, and the flash converter strobes each one (`cmp` in half-clocks 5, 8, 11 and 14). `hold` stays
+high from half-clock 2 to the end of the cycle, each select stays high through its strobe (`sel0` in
+half-clocks 4 and 5, `sel1` in 7 and 8, `sel2` in 10 and 11, `sel3` in 13 and 14), and `cmp` is high
+for one half-clock. A select that falls starts the `vin` reset. The count is the number of its
+sixteen comparators that fire.
 
 The pulse generator discharges a MIM ramp with four replicas of the cell's read stack and ends the
 pulse when the ramp has fallen by a fixed share of VDD, about 0.35 VDD, set by the ratio of two MIM
@@ -150,7 +153,7 @@ enters its own product, so vectors can follow each other without a gap.
 
 | Pin | Direction | Function |
 | --- | --- | --- |
-| `pre`, `hold`, `sel[3:0]`, `cmp` | in | phases from the sensor's timing controller |
+| `pre`, `hold`, `sel[3:0]`, `cmp` | in | phases from the sensor's timing controller; `hold` stays high from half-clock 2 to the end of the cycle, each select stays high through its strobe (`sel0` in half-clocks 4 and 5, `sel1` in 7 and 8, `sel2` in 10 and 11, `sel3` in 13 and 14), and `cmp` is high for one half-clock. A select that falls starts the `vin` reset. |
 | `x[15:0]` | in | input bits, one per row, launched in half-clock 1 |
 | `wwl[15:0]`, `wd[3:0]`, `we` | in | write port: wordlines on rising clock edges, data on falling edges |
 | `trim[3:0]` | in | pulse-width trim, from the calibration |
@@ -482,7 +485,8 @@ schematics, extracted core). Both misses are listed in `signoff/pending`. A puls
 starts the wordline from the replicas' own wordline gate and has no end inverters holds the full
 scale within 2.606 % to 2.981 % over all ten corners on its own bench, but it has not been through
 the whole circuit's mismatch samples yet and is not in this tree. At the five locked corners it
-calibrates to codes 7 to 10 with every count exact (`doc/failures.rst`, pulse generator).
+calibrates to codes 7 to 10 with every count that the transfer bench applies exact
+(`doc/failures.rst`, pulse generator).
 
 ## Layout of the repository
 
